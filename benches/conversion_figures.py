@@ -4,6 +4,7 @@
 import math
 import os
 import sys
+import tomllib
 
 import numpy as np
 
@@ -13,11 +14,13 @@ COLUMNS = ["run", "done", "phi1", "phi2", "sel", "e1", "e8",
 
 SAMPLE_LEAD = 20e-9
 
-# Reading T = A * density + B, from a .dc sweep of the schematic core and
-# readout pair at tt (alpha 10, density 0.3381 at -40 C and 0.5439 at 105 C).
-# B holds half a code of 1,023, because a count lies 0 to 1 code above 1023 * mu.
-READING_SLOPE_C = 704.4
-READING_OFFSET_C = -278.15 - 0.5 * READING_SLOPE_C / 1023
+# Reading T = A * density + B, fixed once from the typical model and kept in
+# trim/reading.toml, which the trim script and the datasheet share. B holds
+# half a code of 1,023, because a count lies 0 to 1 code above 1023 * mu.
+with open(os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "trim", "reading.toml"), "rb") as handle:
+    READING = tomllib.load(handle)
+READING_SLOPE_C = READING["slope_c"]
+READING_OFFSET_C = READING["offset_c"]
 
 
 class FigureError(Exception):

@@ -74,7 +74,7 @@ xacve8p bacv gacvb e8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.3
 cwvg vg 0 30f $ wire estimate, front end to integrator
 
 * DEVICES UNDER TEST
-xint vdda 0 en iota vg vint vcm vth phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
+xint vdda 0 en iota vg vint vint vcm vth phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
 xcmp vddc 0 en strobe vint vth rst_int bs tdt_comparator
 cbs bs 0 10f $ select latch and logic input
 
@@ -98,6 +98,7 @@ let tstep=time[1]-time[0]
 let vref=vector(npk+1)
 let vend=vector(npk+1)
 let vset=vector(npk+1)
+let vpre=vector(npk+1)
 let dcv=vector(npk+1)
 let dacv=vector(npk+1)
 let vref[0]=v(vint)[floor(3495e-9/tstep)]
@@ -106,8 +107,10 @@ while k < npk
   let iend=floor((4030e-9+k*1e-6)/tstep)
   let iph1=floor((3495e-9+k*1e-6)/tstep)
   let iset=floor((3915e-9+k*1e-6)/tstep)
+  let ipre=floor((3985e-9+k*1e-6)/tstep)
   let vend[k]=v(vint)[iend]
   let vset[k]=v(vint)[iset]
+  let vpre[k]=v(vint)[ipre]
   let dcv[k]=v(bcv)[iend]-v(bcv)[iph1]
   let dacv[k]=v(bacv)[iend]-v(bacv)[iph1]
   let vref[k+1]=vend[k]
@@ -115,8 +118,9 @@ while k < npk
 end
 
 * STEP AGAINST C*DV/CINT
-* The settling error compares vint 400 ns into phi2 with its value at the end of phi2e. It includes the
-* 6.5 kOhm emitter resistance in series with alpha*Cv, so it is not the OTA alone.
+* The settling error compares vint 400 ns into phi2 with its value 5 ns before the strobe. It includes the
+* 6.5 kOhm emitter resistance in series with alpha*Cv, so it is not the OTA alone. What the strobe's kick
+* leaves on vint when phi2e opens, 30 ns after the strobe falls, is kick_residue_mv.
 let ncv=0
 let nacv=0
 let scv=0
@@ -125,12 +129,17 @@ let icv=0
 let iacv=0
 let errmax=0
 let setmax=0
+let kickmax=0
 let k=0
 while k < npk
   let step=vend[k]-vref[k]
   let ideal=-(rcv*dcv[k]+racv*dacv[k])
   let err=abs(step-ideal)
-  let sete=abs(vset[k]-vend[k])/abs(step)
+  let sete=abs(vset[k]-vpre[k])/abs(step)
+  let kick=vend[k]-vpre[k]
+  if abs(kick) > abs(kickmax)
+    let kickmax=kick
+  end
   if err > errmax
     let errmax=err
   end
@@ -156,6 +165,7 @@ let step_error_mv=1000*errmax
 let gain_error_pct=100*((step_cv_mv-step_acv_mv)/(ideal_cv_mv-ideal_acv_mv)-1)
 let offset_mv=step_cv_mv-(1+gain_error_pct/100)*ideal_cv_mv
 let settle_error_ppm=1e6*setmax
+let kick_residue_mv=1000*kickmax
 let vint_low_mv=1000*(vecmin(vend[0,npk-1])-vref[0])
 let vint_high_mv=1000*(vecmax(vend[0,npk-1])-vref[0])
 
@@ -164,6 +174,6 @@ let i1=floor(4e-6/tstep)
 let i2=floor(12e-6/tstep)
 let idd_ua=-1e6*mean(i(vdda)[i1,i2])
 let idd_cmp_ua=-1e6*mean(i(vddc)[i1,i2])
-print step_cv_mv ideal_cv_mv step_acv_mv ideal_acv_mv gain_error_pct offset_mv step_error_mv settle_error_ppm vint_low_mv vint_high_mv idd_ua idd_cmp_ua
+print step_cv_mv ideal_cv_mv step_acv_mv ideal_acv_mv gain_error_pct offset_mv step_error_mv settle_error_ppm kick_residue_mv vint_low_mv vint_high_mv idd_ua idd_cmp_ua
 .endc
 .end

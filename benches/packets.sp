@@ -35,7 +35,7 @@ cwiota iota 0 15f $ wire estimate
 
 * CHANNEL
 xfe vfe 0 iro1 iro8 trim0 trim1 trim2 trim3 trim4 bs phi1 phi1b phi2 phi2b vg tdt_frontend
-xint vdd 0 en iota vg vint vcm vth phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
+xint vdd 0 en iota vg vint vint vcm vth phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
 xph vdd 0 en clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe tdt_phases
 cwvg vg 0 10f $ wire estimate
 
@@ -95,7 +95,9 @@ let alpha_ideal_fc = 1e15*calpha*dvbe
 let cv_ideal_fc = 1e15*ccv*e1_dc
 
 * Charge moved through the top plates of the selected cap, from the end of phi1 to the end of phi2.
-* Both instants are taken while the plate switches are still closed, at 90 % of the falling phi1e and phi2e.
+* Both instants are taken 2 ns before phi1e and phi2e cross 90 % falling. At the crossing itself the feedback
+* switch's gate is kicking vg, and the plates follow vg through their caps, so a plate read there is off by up
+* to 0.3 mV although nothing has settled short.
 * packet_error compares it with the settled emitters before the first phase. settle_error keeps only the
 * bottom-plate swing and compares it with the emitters of the same cycle, which leaves out the summing
 * node (vg_shift_uv) and the bias shift under switching (dvbe_shift_uv).
@@ -105,9 +107,11 @@ let alpha_packet_fc = 0
 let alpha_settle_error = 0
 let vg_shift = 0
 foreach k 2 5 7
-  unlet t1 t2 g1 g2 a1 a2 b1 b2 u1 u2
-  meas tran t1 when v(phi1e)=$&edge fall=$k
-  meas tran t2 when v(phi2e)=$&edge fall=$k
+  unlet cross1 cross2 t1 t2 g1 g2 a1 a2 b1 b2 u1 u2
+  meas tran cross1 when v(phi1e)=$&edge fall=$k
+  meas tran cross2 when v(phi2e)=$&edge fall=$k
+  let t1 = cross1 - 2e-9
+  let t2 = cross2 - 2e-9
   meas tran g1 find v(vg) at=$&t1
   meas tran g2 find v(vg) at=$&t2
   meas tran a1 find v(xfe.bottom_alpha) at=$&t1
@@ -132,9 +136,11 @@ let cv_packet_error = 0
 let cv_packet_fc = 0
 let cv_settle_error = 0
 foreach k 3 4 6
-  unlet t1 t2 g1 g2 c1 c2 u1
-  meas tran t1 when v(phi1e)=$&edge fall=$k
-  meas tran t2 when v(phi2e)=$&edge fall=$k
+  unlet cross1 cross2 t1 t2 g1 g2 c1 c2 u1
+  meas tran cross1 when v(phi1e)=$&edge fall=$k
+  meas tran cross2 when v(phi2e)=$&edge fall=$k
+  let t1 = cross1 - 2e-9
+  let t2 = cross2 - 2e-9
   meas tran g1 find v(vg) at=$&t1
   meas tran g2 find v(vg) at=$&t2
   meas tran c1 find v(xfe.bottom_cv) at=$&t1

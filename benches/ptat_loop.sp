@@ -64,5 +64,8 @@ if abs(op_ptat_ratio - 1) < 0.1
 else
   print op_ptat_ratio
 end
+
+* loop gain for the datasheet
+wrdata ptat_loop_ac.txt loop_db loop_deg
 .endc
 .end

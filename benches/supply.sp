@@ -33,7 +33,7 @@ xbt0 low_src 0 0 vdda vdda trim0 sky130_fd_sc_hd__buf_1
 * CHANNEL
 xcore vdda vdda 0 en pgate pgate pgate iro1 iro8 iota tdt_core
 xfe vdda 0 iro1 iro8 trim0 trim1 trim2 trim3 trim4 bs phi1 phi1b phi2 phi2b vg tdt_frontend
-xint vdda 0 en iota vg vint vcm vth phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
+xint vdda 0 en iota vg vint vint vcm vth phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
 xph vdda 0 en clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe tdt_phases
 
 * COMPARATOR, CLOSING THE LOOP

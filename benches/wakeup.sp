@@ -66,5 +66,9 @@ let idd_core_ua = icore_avg * 1e6
 print settle_us startup_ua ptat_ratio idd_core_ua
 let kick_us = (tkick - ten) * 1e6
 print kick_us
+
+* waveform for the datasheet
+let icore_ua = icore * 1e6
+wrdata wakeup.txt vres icore_ua en_level
 .endc
 .end

@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
-worst corner with real loads. A second reading of the plan added four cases (S1 to S4). Each
-finding below was fixed in the plan or in the design, and none eased a limit. The last column
-says which test or run covers the case now, and which part of that coverage is not built yet.
+worst corner with real loads. A second reading of the plan added four cases (S1 to S4), and the
+corner crossings and the accuracy runs added three (C1 to C3), and the model's block runs and the
+logic's flow three more (M1 to M3). Each finding below was fixed in
+the plan or in the design, and none eased a limit. The last column says which test or run covers
+the case now, and which part of that coverage is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -40,49 +42,63 @@ says which test or run covers the case now, and which part of that coverage is n
      - serious
      - Smaller caps (Cv 0.25 pF, alpha*Cv 2.5 pF) and switches sized so that every packet's time
        constant is at most 50 ns at ss_cold.
-     - ``make packets`` (front end and integrator at ss_cold, -40 and 30 C, schematic). Last
-       run: the alpha*Cv packet came out 0.26 % (-40 C) and 0.24 % (30 C) short of
-       alpha*Cv*dVbe, the Cv packet within 0.03 % of Cv*Vbe, and the bottom plate of alpha*Cv
-       ended its swing 1.6 % (-40 C) and 1.1 % (30 C) of dVbe short of the free emitter of the
-       same cycle. The plan's goal of 1e-4 is not met.
-       The part that trim at 30 C can't remove, the change between the two temperatures, is
-       2.2e-4 of the alpha packet, about 0.07 C. The accuracy row at ss_cold is not built yet.
+     - ``make packets`` (front end and integrator at ss_cold, -40 and 30 C, schematic front end
+       on the extracted core). Last run: the alpha*Cv packet is 0.24 % (-40 C) and 0.19 % (30 C)
+       short of alpha*Cv*dVbe and the Cv packet within 2e-4 of Cv*Vbe. The earlier residue of 1.1
+       to 1.6 % on the plate was the bench reading the plates inside the feedback switch's edge
+       (doc/notes/packet_settle_measurement.md). What is left sits on the summing node at the
+       end of phi2e (finite gain and the strobe's kick). The part that trim at 30 C can't
+       remove is about 0.08 C. The goal of 1e-4 is not met.
+       The accuracy bench takes each sample's own packets at -40, 30 and 105 C into the model,
+       together with the integrator's residue of every cycle from its own block run (M1), and
+       row ``accuracy_trimmed`` holds at every corner (see the README for its figures).
    * - R4
      - en reached the analog at once and the logic two edges later, so a falling en let the
        logic count stale bits and raise done, and a short glitch was never seen.
      - serious
      - en low clears run, rst_int, the count and done asynchronously. Its release passes a
        two-flop synchroniser, so SETTLE restarts, and code loads only after a whole count.
-     - ``tests/test_ctrl_sequences.py`` (an en glitch mid-conversion). The full logic bench
-       with en falling in 100 ns steps is not built yet.
+     - Row ``logic_bench`` (``benches/logic_tb.sv``): en falls at every 100 ns step of a
+       conversion and of the cycle after it, for 20 ns, 300 ns and 2.5 us, and run, rst_int and
+       done must clear at once while code keeps the last whole count. Also
+       ``tests/test_ctrl_sequences.py``.
    * - R5
      - The extracted core would have no net at which to break the PTAT loop, and no way to
        tell the start-up's current from the core's.
      - serious
      - amp_out, pgate and kick are pins of tdt_core, joined in tdt_analog. The start-up has
        its own supply pin vdd_start.
-     - Benches ptat_loop and wakeup use those pins now. Their runs on the extracted core wait
-       for the layout.
+     - amp_out, pgate, kick and vdd_start are labelled pins of the drawn core, and LVS matches
+       (``signoff/tdt_core.toml``). Benches ptat_loop, wakeup and startup run on the extracted
+       core at tt, ss_cold and ff_hot in CI.
    * - R6
      - The CI time plan left out the planted faults, which rerun their rows at every corner.
      - serious
      - Each fault aims at the cheapest row that catches it. The alpha slip fails
        conversion_typical in one run.
-     - Per-check times in the README. The faults are not built yet.
+     - Per-check times in the README. Five [[fault]] entries, each aimed at one short row or
+       command: the alpha slip at conversion_typical (one run at tt) and, through ``make
+       accuracy``, at the production trim script, the Miller cap at ptat_loop_pm, the pair's
+       drains at the core's LVS and the early done at logic_bench. CI's run of commit 7c55f76
+       caught all five; the faults check took 893 s.
    * - R7
      - done stayed high for two or three edges after start, and a short start pulse could miss
        every clock edge.
      - minor
      - A flop clocked by start catches the request, and done is gated by it.
-     - ``tests/test_ctrl_sequences.py`` (done low 40 ns after start). The 50 ns pulses at random
-       clock phases belong to the logic bench, which is not built yet.
+     - Row ``logic_bench``: 50 ns start pulses at eight seeded clock phases each launch one
+       conversion, and done falls within 1 ns of the next start. Also
+       ``tests/test_ctrl_sequences.py``.
    * - R8
      - A trim LSB of 0.28 % gave 0.486 C steps, 32 codes could not span +/-8 C, and there was
        no accuracy budget.
      - minor
      - LSB of 0.288 % of alpha*Cv, span -8.0 to +7.5 C, half a code in B, OTA gain at least
        70 dB, a 2.4 C budget.
-     - The trim sweep of the model and the trim script tests are not built yet.
+     - ``tests/test_trim.py`` (known answers at codes 0 and 31 and on both sides of a step, a
+       planted sign error, garbled input) and rows ``accuracy_trimmed`` and
+       ``accuracy_trimmed_stretch`` (72 model runs). The model sweep of all 32 trim codes at
+       30 C is not built yet.
    * - S1
      - The wake-up and start-up benches judged only the time to settle. A core whose start-up
        never releases pgate settles quickly at many times its current, and passed.
@@ -96,7 +112,11 @@ says which test or run covers the case now, and which part of that coverage is n
      - serious
      - The start flag passes a two-flop synchroniser before any clocked logic reads it. Only
        done is gated by the flag directly.
-     - RTL structure. The crossing check of the logic flow is not built yet.
+     - Row ``logic_bench``: 50 ns start pulses at eight seeded clock phases each launch one
+       conversion. The flow bench (``flow/run_flow.sh``) bounds every path from start into the
+       clk domain at 20 ns in ``flow/constraint.sdc`` and times the routed logic at the slow and
+       fast corners (rows ``flow_setup_slack`` and ``flow_hold_slack``). No structural check of
+       the synchroniser runs: tdt_ctrl has no signoff configuration of kind block.
    * - S3
      - A start flag set asynchronously by the start level could not clear while a host held
        start high, so done never rose. A second start during a conversion masked done and began
@@ -113,3 +133,63 @@ says which test or run covers the case now, and which part of that coverage is n
      - kick is its own pin of tdt_core. The wake-up bench reports the vdd_start current plus
        the magnitude of the kick current.
      - Row ``startup_idle`` on bench wakeup. It runs now.
+   * - C1
+     - At ss with low resistors and caps and -40 C, phi2e stayed closed only 26 ns after the
+       strobe, short of the 30 ns that the OTA needs to take back the comparator's kick.
+     - serious
+     - The hold resistor of tdt_phases went from 270 to 330 kOhm (31 to 60 ns over every
+       crossing, doc/notes/strobe_hold_low_res.md).
+     - Row ``phases_strobe_hold`` at the three corners and ``make crossings``
+       (doc/crossings.rst).
+   * - C2
+     - A ``.dc temp`` sweep of the core with mismatch fell into the zero-current state at 85
+       to 105 C, in some ff_hot samples and one tt sample.
+     - serious
+     - The accuracy bench checks every point against kT/q ln 8 and the trend of Vbe, and takes
+       a point that fails from a 6 us wake-up from en (doc/notes/accuracy_core_off.md).
+     - Bench ``accuracy``, which fails if a point stays off after the wake-up.
+   * - C3
+     - At ff_hot and 105 C, one mismatch sample's comparator kept bs high with vint 114 mV below
+       vth in a transient with a 2 ns step. At 0.5 ns the decision was right.
+     - minor
+     - The accuracy bench forces bs in its packet runs and keeps the comparator on vint as a
+       load (doc/notes/accuracy_comparator_step.md).
+     - The conversion bench still runs at a 2 ns step with reltol 1e-4. Its ff_hot run holds
+       conversion_corners, but the sample case was not rerun there.
+   * - M1
+     - The model held the integrator ideal. Its block run at tt leaves a residue of -0.76 mV on
+       vint in every cycle (switch charge and the strobe's kick), -3.0 mV in the units of the
+       packets, which takes 0.0024 off the density and moved the untrimmed reading of the typical
+       part by about 1.7 C.
+     - serious
+     - Both benches that run the model take the integrator's gain, residue and reset level and
+       the comparator's offset from short block runs at their own corner and sample
+       (``benches/block_runs.py``, doc/notes/model_block_runs.md), and the reading constants
+       were fitted again to the typical model with them (``make accuracy``).
+     - Rows ``accuracy_trimmed`` (72 runs) and ``model_agreement`` (the model against the
+       transistors' 128 decisions at tt and 27 C). The residue is held at the corner's own
+       value over -40 to 105 C; at tt it is -0.61 mV at -40 C and -0.96 mV at 105 C, which the
+       model leaves out (about 0.3 to 0.45 C at the ends before trim).
+   * - M2
+     - code and done were timed against clk with a 500 ns output delay, so the path from the
+       start flag to done, which needs no clk edge, showed -482 ns of slack.
+     - minor
+     - code and done are timed against a virtual host clock with a 20 ns bound from clk and
+       start, and no hold check (doc/notes/flow_done_crossing.md).
+     - Rows ``flow_setup_slack`` and ``flow_hold_slack`` at the slow and fast corners.
+   * - M3
+     - The integrator's block run (``benches/block_runs_integrator.sp``) copies the front end's
+       caps, bottom-plate switches and switch logic, merges alpha*Cv and its 16 trim units into
+       one cap without their switch, drives the emitters from two sources behind 6.5 kOhm and
+       biases the OTA from a resistor-fed mirror instead of tdt_core. A change to tdt_frontend or
+       tdt_core would not reach the model's integrator figures: under the alpha slip they stay
+       as they were. The copy exists because the run needs cycles without a packet, which the
+       real front end can't give, to part the gain from the residue.
+     - serious
+     - Not fixed. Plan: take the vint step after each decision from the channel's own packet
+       runs in ``benches/accuracy.sp`` (real core, front end and trim array, bs forced) at -40,
+       30 and 105 C, and give the model a residue after a 1 and after a 0 as a table in
+       temperature. A common gain error of both packets leaves the density unchanged, so the
+       two residues are all the model needs, and M1's open point on temperature closes with it.
+     - Open. The copy's sizes match tdt_frontend and carry their reasons; nothing checks that
+       they stay the same.

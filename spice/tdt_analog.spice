@@ -9,7 +9,8 @@ xcore vdd vdd vss en pgate pgate pgate iro1 iro8 iota tdt_core
 xfe vdd vss iro1 iro8 trim0 trim1 trim2 trim3 trim4 bs phi1 phi1b phi2 phi2b vg tdt_frontend
 
 * INTEGRATOR
-xint vdd vss en iota vg vint vcm vth phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
+* ota_out and vint are joined here, as amp_out and pgate are for the core.
+xint vdd vss en iota vg vint vint vcm vth phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
 
 * COMPARATOR
 xcmp vdd vss en strobe vint vth rst_int bs tdt_comparator

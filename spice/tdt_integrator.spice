@@ -1,7 +1,8 @@
-.subckt tdt_integrator vdd vss en iota vg vint vcm vth phi1e phi1eb phi2e phi2eb rst_int
+.subckt tdt_integrator vdd vss en iota vg ota_out vint vcm vth phi1e phi1eb phi2e phi2eb rst_int
 
 * OTA
-xota vdd vss en iota vcm vg vint tdt_ota
+* The output is a pin of its own, so that ota_loop can break the loop there. tdt_analog joins ota_out to vint.
+xota vdd vss en iota vcm vg ota_out tdt_ota
 
 * The caps' top plates join the OTA input directly: vg is the summing node. Each feedback switch opens on its
 * early phase, before the front end's bottom-plate switches, so vg's charge is fixed at those instants and the

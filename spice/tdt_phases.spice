@@ -41,7 +41,7 @@ xstop stop_b vss vss vdd vdd stop sky130_fd_sc_hd__inv_1
 * phi2e holds on after the strobe falls
 * The ramp rises into an nfet gate, whose capacitance stays in depletion longer where the threshold is high. This
 * offsets the slower resistor and gates at ss_cold, so the hold spreads far less over the corners than with a MIM load.
-xrlate2 stop ramp_late2 vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 270k with about 0.34p, 35 ns at tt
+xrlate2 stop ramp_late2 vss sky130_fd_pr__res_high_po w=0.35 l=330 $ 330k with about 0.34p, 43 ns at tt and 32 ns at ss, low res, -40 C
 xclate2 vss ramp_late2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gate of 40 um2 as the ramp cap
 xilate2 ramp_late2 vss vss vdd vdd late2 sky130_fd_sc_hd__inv_1
 xphase2e early2 late2 vss vss vdd vdd phase2e_b sky130_fd_sc_hd__nor2_1

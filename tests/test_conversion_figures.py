@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import conversion_figures as figures  # noqa: E402
+
+with open(ROOT / "trim/reading.toml", "rb") as handle:
+    READING = tomllib.load(handle)
 
 VDD = 1.8
 PERIOD = 1e-6
@@ -50,7 +54,7 @@ def test_known_density_and_expectation():
     assert result["density_error"] == pytest.approx(abs(59 / 128 - expected), abs=1e-6)
     assert result["vbe_v"] == pytest.approx(0.65)
     assert result["dvbe_mv"] == pytest.approx(54.0)
-    assert result["reading_c"] == pytest.approx(704.4 * 59 / 128 - 278.49, abs=0.01)
+    assert result["reading_c"] == pytest.approx(READING["slope_c"] * 59 / 128 + READING["offset_c"], abs=1e-6)
 
 
 def test_kick_after_phi1_falls_is_not_sampled():

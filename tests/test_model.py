@@ -1,0 +1,107 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "rtl/tdt_ctrl.sv", ROOT / "model/tdt_analog_model.sv", ROOT / "benches/accuracy_tb.sv"]
+CASES = ROOT / "tests/cases"
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "accuracy_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(path), *map(str, SOURCES)], check=True)
+    return path
+
+
+def convert(binary, tables, jobs, tmp_path, *plusargs):
+    job_file = tmp_path / "jobs.txt"
+    job_file.write_text("".join(f"{celsius} {trim}\n" for celsius, trim in jobs))
+    result = subprocess.run(["vvp", "-n", str(binary), f"+tables={tables}", f"+jobs={job_file}", *plusargs],
+                            capture_output=True, text=True, timeout=300)
+    codes = [int(found[1]) for found in re.finditer(r"^conversion \S+ \d+ (\d+)$", result.stdout, re.M)]
+    return result, codes
+
+
+# A code lies 0 to 1 above 1023 * mu, so a density that is no multiple of 1/1023 has one right code,
+# floor(1023 * mu) + 1. Swapping the packets, halving alpha or dropping the half-cycle all move it far.
+def test_flat_tables(binary, tmp_path):
+    # Vbe 0.7 V and dVbe 60 mV at every temperature; alpha 10 * (1 + 0.00288 * (trim - 16)).
+    # trim 16: mu = 0.6 / 1.3 = 0.461538, 1023 mu = 472.15, code 473
+    # trim 0: alpha 9.5392, mu = 0.572352 / 1.272352 = 0.449838, 1023 mu = 460.18, code 461
+    # trim 31: alpha 10.432, mu = 0.62592 / 1.32592 = 0.472065, 1023 mu = 482.92, code 483
+    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(25, 16), (25, 0), (25, 31)], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert codes == [473, 461, 483]
+
+
+def test_tables_are_interpolated_in_temperature(binary, tmp_path):
+    # Vbe 0.8 V at -50 C to 0.4 V at 150 C, dVbe 45 to 75 mV, alpha 10 at -40 C and 11 at 105 C.
+    # 50 C: Vbe 0.6, dVbe 60 mV, alpha 10 + 90/145 = 10.620690, mu = 0.637241 / 1.237241 = 0.515050,
+    #       1023 mu = 526.90, code 527
+    # 0 C: Vbe 0.7, dVbe 52.5 mV, alpha 10 + 40/145 = 10.275862, mu = 0.539483 / 1.239483 = 0.435249,
+    #       1023 mu = 445.26, code 446
+    # -45 C: alpha held at 10, Vbe 0.79, dVbe 45.75 mV, mu = 0.4575 / 1.2475 = 0.366733, 1023 mu = 375.17, code 376
+    result, codes = convert(binary, CASES / "model_tables_slope.txt", [(50, 16), (0, 16), (-45, 16)], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert codes == [527, 446, 376]
+
+
+def test_comparator_offset_is_an_input(binary, tmp_path):
+    # An offset only shifts the integrator state in a first-order loop, so the code moves by one at most.
+    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(25, 16)], tmp_path, "+comparator_offset_v=0.05")
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert codes[0] in (472, 473, 474)
+
+
+@pytest.mark.parametrize("name", ["model_tables_garbled.txt", "model_tables_short.txt", "absent.txt"])
+def test_garbled_or_missing_tables_fail(binary, tmp_path, name):
+    result, codes = convert(binary, CASES / name, [(25, 16)], tmp_path)
+    assert result.returncode != 0 or "conversions =" not in result.stdout
+    assert codes == []
+
+
+def test_a_temperature_outside_the_readout_table_fails(binary, tmp_path):
+    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(125, 16)], tmp_path)
+    assert result.returncode != 0 or "conversions =" not in result.stdout
+    assert codes == []
+
+
+# BLOCK RUN PARAMETERS
+# With a residue d on vint every cycle and gain g, the balance is mu = (alpha dVbe + d / (g Cv/Cint)) / (Vbe + alpha dVbe).
+# Flat tables, trim 16: d = -10 mV gives mu = (0.6 - 0.04) / 1.3 = 0.430769, 1023 mu = 440.68, code 441;
+# d = +10 mV gives 0.64 / 1.3 = 0.492308, 1023 mu = 503.63, code 504.
+@pytest.mark.parametrize("plusargs, code", [(["+integrator_offset_v=-0.01"], 441),
+                                            (["+integrator_offset_v=0.01"], 504),
+                                            (["+integrator_offset_v=-0.005", "+cv_over_cint=0.125"], 441),
+                                            (["+integrator_offset_v=-0.005", "+integrator_gain=0.5"], 441)])
+def test_integrator_residue_gain_and_cap_ratio_are_inputs(binary, tmp_path, plusargs, code):
+    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(25, 16)], tmp_path, *plusargs)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert codes == [code]
+
+
+def test_reset_level_is_an_input(binary, tmp_path):
+    # A code is worth Cv (Vbe + alpha dVbe) / Cint = 0.325 V of vint, so starting 0.5 V off vth moves it by 1.5
+    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(25, 16), (25, 16)], tmp_path,
+                            "+integrator_reset_v=0.5")
+    assert codes == [474, 474]
+    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(25, 16)], tmp_path, "+integrator_reset_v=-0.5")
+    assert codes == [471]
+
+
+@pytest.fixture(scope="module")
+def binary_129(tmp_path_factory):
+    path = tmp_path_factory.mktemp("model") / "accuracy_tb_129.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-Paccuracy_tb.CYCLES=129", "-o", str(path), *map(str, SOURCES)],
+                   check=True)
+    return path
+
+
+def test_truncated_conversion(binary_129, tmp_path):
+    # 128 decisions: 128 mu = 59.08 at trim 16, code 60
+    result, codes = convert(binary_129, CASES / "model_tables_flat.txt", [(25, 16)], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert codes == [60]

@@ -24,6 +24,7 @@ With this timing the error drops to about 1 mV a packet, which is the switch cha
 
 With the summing switches removed (see supply_shift.md), Cint is opened by phi2e itself. tdt_phases
 now fires a 5 ns strobe 3 ns after the clock falls, while phi2e still holds Cint in feedback, keeps
-phi2e closed 34 to 37 ns after the strobe falls, and opens phi2 3 to 6 ns after phi2e (phases
+phi2e closed after the strobe falls (41 to 45 ns at the three corners since the hold resistor went to
+330 kOhm, see strobe_hold_low_res.md), and opens phi2 3 to 6 ns after phi2e (phases
 bench, schematic, all three corners). The kick on vcm is taken away by the comparator's own
 threshold divider (see vcm_kick.md).

@@ -34,3 +34,10 @@ phi2e feedback switches leave on vg and nci, whose overdrive grows with vdd beca
 Sizing the dummies to cancel them at one corner would not hold at the others. What would remove
 both is a fully differential integrator, or a vcm and switch drive that do not follow vdd. The row
 stays open in signoff/pending with its best figure.
+
+## Later
+
+The phi2e hold after the strobe was lengthened from 34 to 41 ns at ss_cold for the crossings (see
+strobe_hold_low_res.md). That was not an attempt on this row, but it lowered the shift to 0.03 to
+0.40 C over the nine cases (0.33, 0.38 and 0.40 C at -40 C for tt, ss_cold and ff_hot), which is now the
+best figure. It points at the strobe's kick as the larger of the two terms.
