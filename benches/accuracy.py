@@ -398,30 +398,35 @@ def alpha_at(alphas, celsius, trim):
     return alphas[-1][1][trim]
 
 
-def read_section(words, position, name, width):
-    """The rows of `width` numbers under `name COUNT`, from words[position], and the position after them."""
-    if words[position] != name:
-        raise ValueError(f"no {name} table")
-    count = int(words[position + 1])
-    position += 2
-    rows = [[float(word) for word in words[position + width * row: position + width * (row + 1)]]
-            for row in range(count)]
-    if any(len(row) != width for row in rows):
-        raise ValueError(f"rows of the wrong length in the {name} table")
-    return rows, position + width * count
-
-
 def read_tables(path):
     try:
         words = Path(path).read_text().split()
-        readout, position = read_section(words, 0, "readout", 3)
-        alphas, position = read_section(words, position, "alpha", 1 + TRIM_CODES)
-        integrator, position = read_section(words, position, "integrator", 4)
-        if position != len(words) or not integrator:
-            raise ValueError("trailing words or no integrator rows")
-        readout = [tuple(row) for row in readout]
-        alphas = [(row[0], row[1:]) for row in alphas]
-        integrator = [tuple(row) for row in integrator]
+        position = 0
+        if words[position] != "readout":
+            raise ValueError("no readout table")
+        count = int(words[position + 1])
+        position += 2
+        readout = [tuple(float(word) for word in words[position + 3 * row: position + 3 * row + 3])
+                   for row in range(count)]
+        position += 3 * count
+        if words[position] != "alpha":
+            raise ValueError("no alpha table")
+        count = int(words[position + 1])
+        position += 2
+        alphas = []
+        for _ in range(count):
+            alphas.append((float(words[position]), [float(word) for word in words[position + 1: position + 33]]))
+            position += 33
+        if words[position] != "integrator":
+            raise ValueError("no integrator table")
+        count = int(words[position + 1])
+        position += 2
+        integrator = [tuple(float(word) for word in words[position + 4 * row: position + 4 * row + 4])
+                      for row in range(count)]
+        position += 4 * count
+        if (position != len(words) or any(len(row) != TRIM_CODES for _, row in alphas)
+                or any(len(row) != 4 for row in integrator) or not integrator):
+            raise ValueError("rows of the wrong length")
     except (OSError, ValueError, IndexError) as error:
         raise AccuracyError(f"{path}: {error}") from None
     return readout, alphas, integrator
