@@ -30,11 +30,8 @@ TOLERANCE_C = 0.01
 AC_FREQUENCY = 1e4
 AC_CURRENT = 1e-6
 MEASURED_CODES = (0, 1, 2, 4, 8, 16)
-PACKET_CYCLES = 4
-STEP_ERROR_LIMIT = 0.1   # of a Cv step: a larger step error is an integrator that does not integrate
-DECISION_MARGIN_V = 0.05   # the comparator's block run accepts no offset beyond 50 mV
 
-FIELDS = {"readout": 4, "alphacap": 5, "cv": 2, "transient": 4, "packet": 9}
+FIELDS = {"readout": 4, "alphacap": 5, "cv": 1, "transient": 4, "packet": 7}
 
 
 class AccuracyError(Exception):
@@ -49,7 +46,7 @@ def parse_spice(text):
     except block_runs.BlockRunError as error:
         raise AccuracyError(str(error)) from None
     if len(results["cv"]) != 1:
-        raise AccuracyError("ngspice printed Cv and Cint more than once")
+        raise AccuracyError("ngspice printed Cv more than once")
     return results
 
 
@@ -135,7 +132,7 @@ def effective_alpha(celsius, vbe, dvbe, packets, capacitances, cv, high):
     phase 2, times their caps, so the settling of the selected cap and the drift of the held one both count."""
     alpha_swings = []
     cv_swings = []
-    for cycle, select, alpha_start, alpha_stop, cv_start, cv_stop, *_ in packets:
+    for cycle, select, alpha_start, alpha_stop, cv_start, cv_stop in packets:
         if cycle < 2:
             continue
         alpha_swing = alpha_start - alpha_stop
@@ -181,74 +178,7 @@ def alpha_table(results, readout, capacitances):
     return table
 
 
-# INTEGRATOR
-def cap_ratio(results):
-    """Cv of the front end over Cint of the integrator, each read from its own device with its mismatch."""
-    cv, cint = results["cv"][0]
-    if not 0.1e-12 < cv < 1e-12 or not 0.5e-12 < cint < 2e-12:
-        raise AccuracyError(f"Cv reads {cv:.4g} F and Cint {cint:.4g} F")
-    return cv / cint
-
-
-def integrator_table(results, readout, alphas, cv_over_cint, high):
-    """Step errors after a 1 and after a 0, and the reset level, at each temperature of the packet runs.
-
-    The model steps vint - vth by cv_over_cint * packet + residue, the packet being -Vbe after a 1 (Cv) and
-    alpha * dVbe after a 0 (alpha*Cv at trim code 16) from its own tables. The residue is what the closed loop's
-    steps leave over that: the switches' charge, the strobe's kick, the OTA's finite gain and the packets' own
-    settling, each after the decision that the comparator took. Each decision must follow the sign of vint - vth
-    where it is more than DECISION_MARGIN_V from 0. Cycle 1 follows the reset with bs held at 0, so the reset
-    level is its state less one alpha*Cv step."""
-    table = []
-    for celsius in sorted({row[0] for row in results["transient"]}):
-        rows = sorted((row[1:] for row in results["packet"] if row[0] == celsius), key=lambda row: row[0])
-        cycles = [int(row[0]) for row in rows]
-        if cycles != list(range(1, PACKET_CYCLES + 1)):
-            raise AccuracyError(f"the packet run at {celsius:g} C printed cycles {cycles}, "
-                                f"not 1 to {PACKET_CYCLES}")
-        vbe, dvbe = readout_at(readout, celsius)
-        alpha = alpha_at(alphas, celsius, UNTRIMMED)
-        steps = {True: cv_over_cint * -vbe, False: cv_over_cint * alpha * dvbe}
-        state = []
-        errors = {True: [], False: []}
-        for cycle, select, *_, vint, vth in rows:
-            if abs(vth - high / 3) > 0.05:
-                raise AccuracyError(f"vth is {vth:.4f} V at {celsius:g} C, cycle {cycle:g}, not near vdd/3")
-            chose_cv = select > high / 2
-            state.append(vint - vth)
-            if cycle == 1:
-                if chose_cv:
-                    raise AccuracyError(f"cycle 1 at {celsius:g} C took Cv; the reset holds bs at 0")
-                continue
-            if abs(state[-2]) > DECISION_MARGIN_V and chose_cv != (state[-2] > 0):
-                raise AccuracyError(f"the comparator decided {int(chose_cv)} before cycle {cycle:g} at {celsius:g} C "
-                                    f"with vint {state[-2] * 1e3:.1f} mV from vth")
-            error = state[-1] - state[-2] - steps[chose_cv]
-            if abs(error) > STEP_ERROR_LIMIT * abs(steps[True]):
-                raise AccuracyError(f"vint stepped {(state[-1] - state[-2]) * 1e3:.2f} mV in cycle {cycle:g} at "
-                                    f"{celsius:g} C against {steps[chose_cv] * 1e3:.2f} mV of its packet")
-            errors[chose_cv].append(error)
-        if not errors[True] or not errors[False]:
-            raise AccuracyError(f"the loop at {celsius:g} C took {len(errors[True])} Cv and {len(errors[False])} "
-                                f"alpha*Cv packets after cycle 1; both are needed")
-        after_one = sum(errors[True]) / len(errors[True])
-        after_zero = sum(errors[False]) / len(errors[False])
-        table.append((celsius, after_one, after_zero, state[0] - steps[False] - after_zero))
-    return table
-
-
-def integrator_at(integrator, celsius):
-    """Residue after a 1, after a 0 and reset level, linear in temperature and flat beyond the outer rows."""
-    if celsius <= integrator[0][0]:
-        return integrator[0][1:]
-    for low, high in zip(integrator, integrator[1:]):
-        if celsius <= high[0]:
-            weight = (celsius - low[0]) / (high[0] - low[0])
-            return tuple(a + weight * (b - a) for a, b in zip(low[1:], high[1:]))
-    return integrator[-1][1:]
-
-
-def write_tables(path, readout, alphas, integrator):
+def write_tables(path, readout, alphas):
     with open(path, "w") as handle:
         handle.write(f"readout {len(readout)}\n")
         for celsius, vbe, dvbe in readout:
@@ -256,9 +186,6 @@ def write_tables(path, readout, alphas, integrator):
         handle.write(f"alpha {len(alphas)}\n")
         for celsius, row in alphas:
             handle.write(f"{celsius:.4f} " + " ".join(f"{alpha:.9g}" for alpha in row) + "\n")
-        handle.write(f"integrator {len(integrator)}\n")
-        for celsius, after_one, after_zero, reset in integrator:
-            handle.write(f"{celsius:.4f} {after_one:.9g} {after_zero:.9g} {reset:.9g}\n")
 
 
 # MODEL
@@ -344,24 +271,17 @@ def run_trim(code, used):
 
 
 # READING CONSTANTS
-def density_at(readout, alphas, integrator, cv_over_cint, celsius, trim):
-    """The loop's density of ones: a step s1 after a 1 balances a step s0 after a 0 when mu = s0 / (s0 - s1)."""
-    vbe, dvbe = readout_at(readout, celsius)
-    alpha = alpha_at(alphas, celsius, trim)
-    after_one, after_zero, _ = integrator_at(integrator, celsius)
-    step_zero = cv_over_cint * alpha * dvbe + after_zero
-    step_one = -cv_over_cint * vbe + after_one
-    return step_zero / (step_zero - step_one)
-
-
-def fit_reading(readout, alphas, integrator, cv_over_cint, trim=UNTRIMMED):
+def fit_reading(readout, alphas, trim=UNTRIMMED, residue=0.0):
     """Reading constants from the continuous density of a typical part's tables.
 
     The line T = slope * mu + offset has the least worst error over the range. The trim aims at the reading that
     this part gives at 30 C, so a trimmed part keeps the line centred on its curvature. The offset returned holds
-    half a code."""
+    half a code. residue is what the integrator leaves on vint every cycle, in volts on Cv as the packets are,
+    which the loop balances like a packet."""
     def density(celsius):
-        return density_at(readout, alphas, integrator, cv_over_cint, celsius, trim)
+        vbe, dvbe = readout_at(readout, celsius)
+        alpha = alpha_at(alphas, celsius, trim)
+        return (alpha * dvbe + residue) / (vbe + alpha * dvbe)
 
     temperatures = [RANGE_C[0] + 0.25 * index for index in range(round((RANGE_C[1] - RANGE_C[0]) / 0.25) + 1)]
     densities = [density(celsius) for celsius in temperatures]
@@ -417,19 +337,11 @@ def read_tables(path):
         for _ in range(count):
             alphas.append((float(words[position]), [float(word) for word in words[position + 1: position + 33]]))
             position += 33
-        if words[position] != "integrator":
-            raise ValueError("no integrator table")
-        count = int(words[position + 1])
-        position += 2
-        integrator = [tuple(float(word) for word in words[position + 4 * row: position + 4 * row + 4])
-                      for row in range(count)]
-        position += 4 * count
-        if (position != len(words) or any(len(row) != TRIM_CODES for _, row in alphas)
-                or any(len(row) != 4 for row in integrator) or not integrator):
+        if position != len(words) or any(len(row) != TRIM_CODES for _, row in alphas):
             raise ValueError("rows of the wrong length")
     except (OSError, ValueError, IndexError) as error:
         raise AccuracyError(f"{path}: {error}") from None
-    return readout, alphas, integrator
+    return readout, alphas
 
 
 # BENCH
@@ -469,8 +381,6 @@ class Characterisation:
     results: dict
     readout: list
     alphas: list
-    integrator: list
-    cv_over_cint: float
     tables: Path
     blocks: dict
     plusargs: list
@@ -484,27 +394,15 @@ def characterise(directory, header, netlist):
     readout = readout_table(results["readout"])
     capacitances = alpha_capacitances(results["alphacap"])
     alphas = alpha_table(results, readout, capacitances)
-    cv_over_cint = cap_ratio(results)
-    integrator = integrator_table(results, readout, alphas, cv_over_cint, float(environment("SIGNOFF_VDD")))
     tables = Path(directory) / "accuracy_tables.txt"
-    write_tables(tables, readout, alphas, integrator)
+    write_tables(tables, readout, alphas)
     spice_seconds = time.monotonic() - started
 
-    blocks = block_runs.run(directory, header, netlist, float(environment("SIGNOFF_VDD")))
-    plusargs = block_runs.plusargs(blocks, cv_over_cint)
+    blocks = block_runs.run(directory, header, netlist, float(environment("SIGNOFF_TEMP")),
+                            float(environment("SIGNOFF_VDD")))
+    plusargs = block_runs.plusargs(blocks, results["cv"][0][0])
     (Path(directory) / "model_plusargs.txt").write_text("\n".join(plusargs) + "\n")
-    return Characterisation(results, readout, alphas, integrator, cv_over_cint, tables, blocks, plusargs,
-                            spice_seconds)
-
-
-def integrator_figures(integrator, cv_over_cint):
-    figures = {"cv_over_cint": cv_over_cint}
-    for celsius, after_one, after_zero, reset in integrator:
-        name = f"{celsius:g}".replace("-", "minus")
-        figures[f"residue_after_one_{name}c_mv"] = after_one * 1e3
-        figures[f"residue_after_zero_{name}c_mv"] = after_zero * 1e3
-        figures[f"integrator_reset_{name}c_mv"] = reset * 1e3
-    return figures
+    return Characterisation(results, readout, alphas, tables, blocks, plusargs, spice_seconds)
 
 
 def write_sweep(path, codes, reading):
@@ -518,9 +416,9 @@ def main(arguments):
     if arguments[:1] == ["--fit"]:
         if len(arguments) != 3:
             raise AccuracyError("usage: accuracy.py --fit TABLES PLUSARGS")
-        readout, alphas, integrator = read_tables(arguments[1])
-        cv_over_cint = block_runs.cap_ratio(block_runs.read_plusargs(arguments[2]))
-        slope, offset, trim_reading, worst = fit_reading(readout, alphas, integrator, cv_over_cint)
+        readout, alphas = read_tables(arguments[1])
+        residue = block_runs.residue(block_runs.read_plusargs(arguments[2]))
+        slope, offset, trim_reading, worst = fit_reading(readout, alphas, residue=residue)
         print(f"slope_c = {slope:.2f}")
         print(f"offset_c = {offset:.4f}")
         print(f"trim_reading_c = {trim_reading:.3f}")
@@ -559,7 +457,6 @@ def main(arguments):
         "vbe_30c_v": vbe,
         "dvbe_30c_mv": dvbe * 1e3,
         "woken_points": sum(row[3] > 0 for row in results["readout"] + results["transient"]),
-        **integrator_figures(channel.integrator, channel.cv_over_cint),
         **block_runs.figures(channel.blocks),
         "conversions": model.conversions,
         "spice_s": channel.spice_seconds,

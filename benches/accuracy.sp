@@ -1,4 +1,4 @@
-* tokdietherm accuracy: readout pair, trim capacitances, packets and integrator steps of one mismatch sample
+* tokdietherm accuracy: readout pair, trim capacitances and packets of one mismatch sample
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -6,13 +6,13 @@ vsupply vdd 0 {vdd}
 * PIN DRIVERS
 * The clock is low at the operating points, so the front end sits in phase 1. In the packet runs vclkfix holds
 * it high until 20 ns: that fall loads run into tdt_phases, and cycle k integrates in the phase 2 that starts
-* at k - 0.73 us. rst_int covers the phase 1 before cycle 1, as in the reset cycle of a conversion, and holds
-* bs at 0, so cycle 1 takes alpha*Cv.
+* at k - 0.73 us. rst_int covers the phase 1 before cycle 1, as in the reset cycle of a conversion.
 vclk clk_src clk_base pulse(0 {vdd} 270n 1.5n 1.5n 498.5n 1u)
 vclkfix clk_base 0 pwl(0 0 1 0)
 ven en_src 0 pwl(0 {vdd} 1 {vdd})
 vrun run_src 0 {vdd}
 vrst rst_src 0 pwl(0 {vdd} 280n {vdd} 281.5n 0)
+vbs bs_src 0 pwl(0 0 1 0)
 vtrim0 trim0_src 0 0
 vtrim1 trim1_src 0 0
 vtrim2 trim2_src 0 0
@@ -23,6 +23,7 @@ xbclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 xben en_src 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 xbrun run_src 0 0 vdd vdd run sky130_fd_sc_hd__buf_1
 xbrst rst_src 0 0 vdd vdd rst_int sky130_fd_sc_hd__buf_1
+xbbs bs_src 0 0 vdd vdd bs sky130_fd_sc_hd__buf_1
 xbt0 trim0_src 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_1
 xbt1 trim1_src 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_1
 xbt2 trim2_src 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_1
@@ -41,10 +42,9 @@ xint vdd 0 en iota vg vint vint vcm vth phi1e phi1eb phi2e phi2eb rst_int tdt_in
 xph vdd 0 en clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe tdt_phases
 cwvg vg 0 10f $ wire estimate
 
-* The comparator closes the loop: its bs selects the packet of the next cycle, as in a conversion.
-xcmp vdd 0 en strobe vint vth rst_int bs tdt_comparator
-cwbs bs 0 5f $ wire estimate, as in tdt_analog
-xlbs bs 0 0 vdd vdd bs_logic sky130_fd_sc_hd__buf_1 $ the logic's flop input, as in the conversion bench
+* comparator as the integrator's load, its decision unused while bs is forced
+xcmp vdd 0 en strobe vint vth rst_int bs_unused tdt_comparator
+cwbs bs_unused 0 5f $ wire estimate
 
 * PROBES
 * vprobe carries the packets of the front end's top plates into the summing node, and is the ammeter of the
@@ -129,34 +129,25 @@ alter vtrim2 dc = 0
 alter vtrim3 dc = 0
 alter vtrim4 dc = $&high
 
-* CV AND CINT
+* CV
 * Cv and the wire on vg both hang from vss in every state that an operating point can reach, so Cv is read
-* from its own device, mismatch included, and Cint from its own.
+* from its own device, mismatch included.
 let cv = @c.xfe.xcv.c1[capacitance]
-let cint = @c.xint.xcint.c1[capacitance]
-echo "cv $&cv $&cint"
+echo "cv $&cv"
 
-* PACKETS AND INTEGRATOR STEPS AT TRIM CODE 16
-* The loop runs closed for four cycles after the reset cycle, so each step of vint follows a decision that
-* the comparator took itself, with its own kick, and the residue after a 1 and after a 0 are both those of
-* a conversion. From the reset state cycle 1 takes alpha*Cv and decides 1, cycle 2 takes Cv, and cycles 3
-* and 4 hold at least one alpha*Cv packet while the density is below 2/3 (0.34 to 0.54 over the range,
-* which the packets' own swings give). Cycle k integrates after
-* the clock rises at k - 0.73 us. Its bottom plates are read 2 ns before phi1e crosses 90 % falling at the
-* end of the phase 1 before, and 2 ns before phi2e does at the end of its phase 2. At the crossing itself
-* the opening feedback switch kicks vg, and the plates follow it through their caps. vint and vth are read
-* 1 ns before the strobe crosses 10 %, the instant of the decision. The instants are found after the clock
-* edges, so an operating point that lands in phase 2 adds no edge to the count. A run whose operating point
-* has the core off is taken again after a wake-up from en, with every edge later by the wake-up time.
-* The packet runs take trtol=1 in place of ngspice's 7. At 7 the error estimate let a step 4.8 ns after a
-* strobe flip the regenerated StrongARM and its SR latch within 0.2 ns (ff_hot, mismatch sample 11, 105 C:
-* bs fell back to 0 with vint 172 mV above vth). In the integrator's earlier block run trtol=1 also took the
-* residue's scatter from 0.2 mV to within 3 uV of a run at reltol 1e-5 (doc/notes/model_block_runs.md).
-option trtol=1
-save v(phi1e) v(phi2e) v(strobe) v(vint) v(vth) v(iro1) v(iro8) v(xfe.sel) v(xfe.bottom_alpha) v(xfe.bottom_cv)
+* PACKETS AT TRIM CODE 16
+* bs selects alpha*Cv, Cv and alpha*Cv in cycles 1 to 3, changed inside the phase 2 before while the select
+* latch is shut. A closed loop would choose the same kinds at -40 and 30 C, but at a 2 ns step the StrongARM
+* once kept bs high with vint 114 mV below vth (ff_hot, 105 C), which a 0.5 ns step did not. Cycle 1 follows
+* the reset cycle and is left out. Cycle k integrates after the clock rises at k - 0.73 us. Its bottom plates
+* are read 2 ns before phi1e crosses 90 % falling at the end of the phase 1 before, and 2 ns before phi2e
+* does at the end of its phase 2. At the crossing itself the opening feedback switch kicks vg, and the plates
+* follow it through their caps. The instants are found after the clock edges, so an operating point that
+* lands in phase 2 adds no edge to the count. A run whose operating point has the core off is taken again
+* after a wake-up from en, with every edge later by the wake-up time.
+save v(phi1e) v(phi2e) v(iro1) v(iro8) v(xfe.sel) v(xfe.bottom_alpha) v(xfe.bottom_cv)
 let edge = 0.9*high
-let edge_strobe = 0.1*high
-set cycles = 4
+set cycles = 3
 foreach celsius -40 30 105
   option temp=$celsius
   setplot const
@@ -170,6 +161,11 @@ foreach celsius -40 30 105
     let reset_fall_end = reset_fall + 1.5n
     let stop_time = wake + ($cycles - 0.13)*1u
     let probe = wake + 10n
+    let select_cv = wake + 0.6u
+    let select_cv_end = select_cv + 1.5n
+    let select_alpha = wake + 1.6u
+    let select_alpha_end = select_alpha + 1.5n
+    alter @vbs[pwl] = [ 0 0 $&select_cv 0 $&select_cv_end $&high $&select_alpha $&high $&select_alpha_end 0 ]
     alter @vclkfix[pwl] = [ 0 $&high $&clock_fall $&high $&clock_fall_end 0 ]
     alter @vclk[pulse] = [ 0 $&high $&clock_rise 1.5n 1.5n 498.5n 1u ]
     alter @vrst[pwl] = [ 0 $&high $&reset_fall $&high $&reset_fall_end 0 ]
@@ -194,7 +190,6 @@ foreach celsius -40 30 105
     let after = rise + 0.2u
     meas tran phase1_end when v(phi1e)=$&edge fall=1 td=$&before
     meas tran phase2_end when v(phi2e)=$&edge fall=1 td=$&after
-    meas tran strobe_time when v(strobe)=$&edge_strobe rise=1 td=$&after
     let start = phase1_end - 2n
     let stop = phase2_end - 2n
     meas tran alpha_start find v(xfe.bottom_alpha) at=$&start
@@ -203,10 +198,7 @@ foreach celsius -40 30 105
     meas tran cv_stop find v(xfe.bottom_cv) at=$&stop
     let middle = stop - 1e-7
     meas tran select find v(xfe.sel) at=$&middle
-    let decide = strobe_time - 1n
-    meas tran vint_decide find v(vint) at=$&decide
-    meas tran vth_decide find v(vth) at=$&decide
-    echo "packet $celsius $&cycle $&select $&alpha_start $&alpha_stop $&cv_start $&cv_stop $&vint_decide $&vth_decide"
+    echo "packet $celsius $&cycle $&select $&alpha_start $&alpha_stop $&cv_start $&cv_stop"
     let cycle = cycle + 1
   end
   destroy all

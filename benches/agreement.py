@@ -166,7 +166,6 @@ def main():
     figures = {
         **agreement(model_code, code, decisions),
         "trim": trim,
-        **accuracy.integrator_figures(channel.integrator, channel.cv_over_cint),
         **block_runs.figures(channel.blocks),
         "model_s": model_seconds,
         "transistor_s": transistor_seconds,

@@ -25,8 +25,7 @@ def nominal_tables():
     """Model tables from the design's nominal figures, since the logic needs a plausible bitstream and no more.
 
     Vbe falls 2 mV/C from 0.65 V at 27 C, dVbe is kT/q ln 8, and alpha is 10 at trim code 16 with steps of
-    0.288%, flat in temperature. The readout rows reach past -40 and 105 C on both sides. The integrator leaves
-    no residue and resets to vth."""
+    0.288%, flat in temperature. The readout rows reach past -40 and 105 C on both sides."""
     lines = ["readout 33"]
     for celsius in range(-50, 111, 5):
         vbe = 0.65 - 2e-3 * (celsius - 27)
@@ -35,8 +34,6 @@ def nominal_tables():
     lines.append("alpha 1")
     alphas = [10.0 * (1 + 0.00288 * (code - 16)) for code in range(TRIM_CODES)]
     lines.append("27.0000 " + " ".join(f"{alpha:.9g}" for alpha in alphas))
-    lines.append("integrator 1")
-    lines.append("27.0000 0 0 0")
     return "\n".join(lines) + "\n"
 
 

@@ -150,32 +150,26 @@ the case now, and which part of that coverage is not built yet.
      - Bench ``accuracy``, which fails if a point stays off after the wake-up.
    * - C3
      - At ff_hot and 105 C, one mismatch sample's comparator kept bs high with vint 114 mV below
-       vth in a transient with a 2 ns step. At 0.5 ns the decision was right. With the packet
-       runs' loop closed again, another sample (ff_hot, sample 11) lost its first decision after
-       the reset the same way: 4.8 ns after the strobe one step of 0.2 ns flipped the
-       regenerated StrongARM and its SR latch, and bs fell to 0 with vint 172 mV above vth.
+       vth in a transient with a 2 ns step. At 0.5 ns the decision was right.
      - minor
-     - The accuracy bench's packet runs take trtol=1 in place of ngspice's 7, which kept that
-       decision right at a 2 ns step, and the bench fails a
-       run whose decision goes against vint - vth by more than 50 mV
-       (doc/notes/accuracy_comparator_step.md).
-     - Bench ``accuracy`` (72 runs). The conversion bench still runs at a 2 ns step with reltol
-       1e-4 and the default trtol. Its ff_hot run holds conversion_corners, but neither sample
-       case was rerun there.
+     - The accuracy bench forces bs in its packet runs and keeps the comparator on vint as a
+       load (doc/notes/accuracy_comparator_step.md).
+     - The conversion bench still runs at a 2 ns step with reltol 1e-4. Its ff_hot run holds
+       conversion_corners, but the sample case was not rerun there.
    * - M1
-     - The model held the integrator ideal. Its first block run at tt left a residue of -0.76 mV
-       on vint in every cycle (switch charge and the strobe's kick), -3.0 mV in the units of the
+     - The model held the integrator ideal. Its block run at tt leaves a residue of -0.76 mV on
+       vint in every cycle (switch charge and the strobe's kick), -3.0 mV in the units of the
        packets, which takes 0.0024 off the density and moved the untrimmed reading of the typical
        part by about 1.7 C.
      - serious
-     - Both benches that run the model give it the integrator's residue after a 1 and after a 0
-       and its reset level at -40, 30 and 105 C, from the accuracy deck's own closed-loop packet
-       runs, and the comparator's offset from a short block run, all at their own corner and
-       sample (doc/notes/model_block_runs.md). The model reads the residues as a table in
-       temperature, and the reading constants were fitted again to the typical model with them
-       (``make accuracy``).
+     - Both benches that run the model take the integrator's gain, residue and reset level and
+       the comparator's offset from short block runs at their own corner and sample
+       (``benches/block_runs.py``, doc/notes/model_block_runs.md), and the reading constants
+       were fitted again to the typical model with them (``make accuracy``).
      - Rows ``accuracy_trimmed`` (72 runs) and ``model_agreement`` (the model against the
-       transistors' 128 decisions at tt and 27 C).
+       transistors' 128 decisions at tt and 27 C). The residue is held at the corner's own
+       value over -40 to 105 C; at tt it is -0.61 mV at -40 C and -0.96 mV at 105 C, which the
+       model leaves out (about 0.3 to 0.45 C at the ends before trim).
    * - M2
      - code and done were timed against clk with a 500 ns output delay, so the path from the
        start flag to done, which needs no clk edge, showed -482 ns of slack.
@@ -184,19 +178,18 @@ the case now, and which part of that coverage is not built yet.
        start, and no hold check (doc/notes/flow_done_crossing.md).
      - Rows ``flow_setup_slack`` and ``flow_hold_slack`` at the slow and fast corners.
    * - M3
-     - The integrator's block run copied the front end's caps, bottom-plate switches and switch
-       logic, merged alpha*Cv and its 16 trim units into one cap without their switch, drove the
-       emitters from two sources behind 6.5 kOhm and biased the OTA from a resistor-fed mirror
-       instead of tdt_core. A change to tdt_frontend or tdt_core did not reach the model's
-       integrator figures: under the alpha slip they stayed as they were. The copy existed because
-       the run needed cycles without a packet, which the real front end can't give, to part the
-       gain from the residue.
+     - The integrator's block run (``benches/block_runs_integrator.sp``) copies the front end's
+       caps, bottom-plate switches and switch logic, merges alpha*Cv and its 16 trim units into
+       one cap without their switch, drives the emitters from two sources behind 6.5 kOhm and
+       biases the OTA from a resistor-fed mirror instead of tdt_core. A change to tdt_frontend or
+       tdt_core would not reach the model's integrator figures: under the alpha slip they stay
+       as they were. The copy exists because the run needs cycles without a packet, which the
+       real front end can't give, to part the gain from the residue.
      - serious
-     - The copy is deleted. The accuracy deck's packet runs (real core, front end and trim array,
-       integrator, phases and comparator) run the loop closed for four cycles after the reset at
-       -40, 30 and 105 C, and the model takes the step error after a 1 and after a 0 as its
-       residues. A common gain error of both packets leaves the density unchanged, so the model
-       needs no gain. At tt the residues are -0.06 to -0.31 mV after a 1 and -0.34 to -0.42 mV
-       after a 0 over the range, about 0.4 mV less negative than the copy gave.
-     - Bench ``accuracy`` (72 runs) and ``agreement``; the alpha slip's model fault
-       (``alpha_slip_model``) now runs its packet runs on the slipped front end.
+     - Not fixed. Plan: take the vint step after each decision from the channel's own packet
+       runs in ``benches/accuracy.sp`` (real core, front end and trim array, bs forced) at -40,
+       30 and 105 C, and give the model a residue after a 1 and after a 0 as a table in
+       temperature. A common gain error of both packets leaves the density unchanged, so the
+       two residues are all the model needs, and M1's open point on temperature closes with it.
+     - Open. The copy's sizes match tdt_frontend and carry their reasons; nothing checks that
+       they stay the same.

@@ -3,6 +3,9 @@
 
 module tdt_analog_model #(
     parameter real CV_OVER_CINT = 0.25,         // Cv 0.25 pF onto Cint 1.0 pF
+    parameter real INTEGRATOR_GAIN = 1.0,       // step of vint over the ideal Cv/Cint packet
+    parameter real INTEGRATOR_OFFSET_V = 0.0,   // residue left on vint by every cycle
+    parameter real INTEGRATOR_RESET_V = 0.0,    // vint left by rst_int, against vth
     parameter real COMPARATOR_OFFSET_V = 0.0,   // vint - vth at which bs turns to 1
     parameter real SUPPLY_MIN_V = 1.5,          // below it the channel is held reset, as with en low
     parameter real STROBE_DELAY_NS = 3.0,       // tdt_phases at tt, from the falling clock edge
@@ -22,16 +25,14 @@ module tdt_analog_model #(
 
     localparam int MAX_READOUT_POINTS = 128;
     localparam int MAX_ALPHA_POINTS = 8;
-    localparam int MAX_INTEGRATOR_POINTS = 8;
     localparam int TRIM_CODES = 32;
 
     // BLOCK RUN TABLES
-    // Written by the accuracy bench from one ngspice run of core, front end, integrator and comparator: Vbe
-    // of QR1 and dVbe of QR1 and QR8 against temperature, the effective alpha at every trim code at a few
-    // temperatures, which carries the packets' settling, and at the same temperatures the integrator's
-    // residue after a 1 and after a 0 and its reset level, from the closed loop's own steps of vint. Cv over
-    // Cint of that run and the comparator's offset from its own block run (benches/block_runs.py) at the same
-    // corner come as plusargs; the parameters' defaults are an ideal channel.
+    // Written by the accuracy bench from one ngspice run of core, front end and integrator: Vbe of QR1 and
+    // dVbe of QR1 and QR8 against temperature, and the effective alpha at every trim code at a few
+    // temperatures, which carries the packets' settling. The integrator's and comparator's figures come as
+    // plusargs from their own block runs (benches/block_runs.py) at the same corner; the parameters' defaults
+    // are an ideal channel.
     int  readout_points;
     real readout_celsius [MAX_READOUT_POINTS];
     real readout_vbe     [MAX_READOUT_POINTS];
@@ -39,13 +40,11 @@ module tdt_analog_model #(
     int  alpha_points;
     real alpha_celsius   [MAX_ALPHA_POINTS];
     real alpha_table     [MAX_ALPHA_POINTS * TRIM_CODES];
-    int  integrator_points;
-    real integrator_celsius    [MAX_INTEGRATOR_POINTS];
-    real integrator_after_one  [MAX_INTEGRATOR_POINTS];   // residue of a step after a decision of 1, V
-    real integrator_after_zero [MAX_INTEGRATOR_POINTS];   // residue of a step after a decision of 0, V
-    real integrator_reset      [MAX_INTEGRATOR_POINTS];   // vint left by rst_int, against vth, V
 
     real cv_over_cint;
+    real integrator_gain;
+    real integrator_offset_v;
+    real integrator_reset_v;
     real comparator_offset_v;
     bit  tables_loaded = 1'b0;
 
@@ -57,11 +56,16 @@ module tdt_analog_model #(
         real   celsius;
         real   first;
         real   second;
-        real   third;
 
         cv_over_cint = CV_OVER_CINT;
+        integrator_gain = INTEGRATOR_GAIN;
+        integrator_offset_v = INTEGRATOR_OFFSET_V;
+        integrator_reset_v = INTEGRATOR_RESET_V;
         comparator_offset_v = COMPARATOR_OFFSET_V;
         void'($value$plusargs("cv_over_cint=%f", cv_over_cint));
+        void'($value$plusargs("integrator_gain=%f", integrator_gain));
+        void'($value$plusargs("integrator_offset_v=%f", integrator_offset_v));
+        void'($value$plusargs("integrator_reset_v=%f", integrator_reset_v));
         void'($value$plusargs("comparator_offset_v=%f", comparator_offset_v));
 
         if (!$value$plusargs("tables=%s", path))
@@ -99,25 +103,6 @@ module tdt_analog_model #(
             if (point > 0 && alpha_celsius[point] <= alpha_celsius[point - 1])
                 $fatal(1, "tdt_analog_model: alpha temperatures of %0s do not rise", path);
         end
-
-        count = $fscanf(handle, "%s %d", label, integrator_points);
-        if (count != 2 || label != "integrator" || integrator_points < 1
-                || integrator_points > MAX_INTEGRATOR_POINTS)
-            $fatal(1, "tdt_analog_model: %0s has no integrator table", path);
-        for (int point = 0; point < integrator_points; point++) begin
-            count = $fscanf(handle, "%f %f %f %f", celsius, first, second, third);
-            if (count != 4)
-                $fatal(1, "tdt_analog_model: integrator row %0d of %0s is garbled", point, path);
-            integrator_celsius[point] = celsius;
-            integrator_after_one[point] = first;
-            integrator_after_zero[point] = second;
-            integrator_reset[point] = third;
-            if (point > 0 && integrator_celsius[point] <= integrator_celsius[point - 1])
-                $fatal(1, "tdt_analog_model: integrator temperatures of %0s do not rise", path);
-        end
-        count = $fscanf(handle, "%s", label);
-        if (count == 1)
-            $fatal(1, "tdt_analog_model: %0s goes on after its integrator table", path);
         $fclose(handle);
         tables_loaded = 1'b1;
     end
@@ -151,31 +136,6 @@ module tdt_analog_model #(
         weight = (celsius - alpha_celsius[upper - 1]) / (alpha_celsius[upper] - alpha_celsius[upper - 1]);
         return alpha_table[(upper - 1) * TRIM_CODES + code]
                + weight * (alpha_table[upper * TRIM_CODES + code] - alpha_table[(upper - 1) * TRIM_CODES + code]);
-    endfunction
-
-    function automatic real integrator_row(input int point, input int which);
-        case (which)
-            0: return integrator_after_one[point];
-            1: return integrator_after_zero[point];
-            default: return integrator_reset[point];
-        endcase
-    endfunction
-
-    // which: 0 residue after a 1, 1 residue after a 0, 2 reset level; flat beyond the outer rows
-    function automatic real integrator_at(input real celsius, input int which);
-        int  upper;
-        real weight;
-        if (integrator_points == 1 || celsius <= integrator_celsius[0])
-            return integrator_row(0, which);
-        if (celsius >= integrator_celsius[integrator_points - 1])
-            return integrator_row(integrator_points - 1, which);
-        upper = 1;
-        while (integrator_celsius[upper] < celsius)
-            upper++;
-        weight = (celsius - integrator_celsius[upper - 1])
-                 / (integrator_celsius[upper] - integrator_celsius[upper - 1]);
-        return integrator_row(upper - 1, which)
-               + weight * (integrator_row(upper, which) - integrator_row(upper - 1, which));
     endfunction
 
     // ENABLE AND SUPPLY
@@ -233,24 +193,15 @@ module tdt_analog_model #(
 
     // INTEGRATOR (tdt_integrator)
     // vint is taken against vth. The packet is complete when the clock falls. Correlated double sampling
-    // takes out the OTA's offset, but each step leaves a residue of switch charge, of the strobe's kick and of
-    // the OTA's finite gain, which differs after a 1 and after a 0. rst_int shorts Cint, which leaves vint at
-    // vcm plus the OTA's offset, a little off vth.
+    // takes out the OTA's offset, but every cycle leaves a residue of switch charge and of the strobe's kick.
+    // rst_int shorts Cint, which leaves vint at vcm plus the OTA's offset, a little off vth.
     real vint;
-    real residue;
-    real reset_level;
-
-    always @(temperature, sel, tables_loaded)
-        if (tables_loaded) begin
-            residue = integrator_at(temperature, sel ? 0 : 1);
-            reset_level = integrator_at(temperature, 2);
-        end
 
     always @(negedge clk or posedge rst_int or negedge active)
         if (rst_int || !active)
-            vint <= reset_level;
+            vint <= integrator_reset_v;
         else if (run_sync)
-            vint <= vint + cv_over_cint * packet + residue;
+            vint <= vint + integrator_gain * cv_over_cint * packet + integrator_offset_v;
 
     // COMPARATOR (tdt_comparator)
     // The StrongARM decides on the strobe, and the SR latch holds bs until the next one. rst_int holds it at 0.

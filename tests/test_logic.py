@@ -17,7 +17,7 @@ def table_rows():
     readout = {float(line.split()[0]): [float(word) for word in line.split()[1:]] for line in lines[1:count + 1]}
     assert lines[count + 1] == "alpha 1"
     alphas = [float(word) for word in lines[count + 2].split()[1:]]
-    assert lines[count + 3:] == ["integrator 1", "27.0000 0 0 0"]
+    assert len(lines) == count + 3
     return readout, alphas
 
 

@@ -69,58 +69,26 @@ def test_a_temperature_outside_the_readout_table_fails(binary, tmp_path):
     assert codes == []
 
 
-@pytest.mark.parametrize("name", ["model_tables_integrator_garbled.txt", "without_integrator"])
-def test_a_garbled_or_missing_integrator_table_fails(binary, tmp_path, name):
-    tables = CASES / name
-    if name == "without_integrator":
-        text = (CASES / "model_tables_flat.txt").read_text()
-        tables = tmp_path / "without_integrator.txt"
-        tables.write_text(text[:text.index("integrator")])
-    result, codes = convert(binary, tables, [(25, 16)], tmp_path)
-    assert result.returncode != 0 or "conversions =" not in result.stdout
-    assert codes == []
-
-
-# INTEGRATOR TABLE
-# Flat tables at trim 16 with Cv/Cint 0.25: a step s1 = -0.175 V + r1 after a 1 and s0 = 0.15 V + r0 after a 0,
-# balanced at mu = s0 / (s0 - s1).
-# r1 = r0 = -10 mV: mu = 0.14 / 0.325 = 0.430769, 1023 mu = 440.68, code 441; +10 mV: 0.16 / 0.325 = 0.492308,
-# 503.63, code 504. r1 = -6 mV alone: 0.15 / 0.331 = 0.453172, 463.59, code 464; r0 = -6 mV alone:
-# 0.144 / 0.319 = 0.451411, 461.79, code 462. Cv/Cint 0.125 with r1 = r0 = -5 mV: 0.07 / 0.1625, code 441.
-def flat_with_integrator(tmp_path, rows):
-    text = (CASES / "model_tables_flat.txt").read_text()
-    path = tmp_path / "tables.txt"
-    path.write_text(text[:text.index("integrator")] + f"integrator {len(rows)}\n"
-                    + "".join(" ".join(f"{value:g}" for value in row) + "\n" for row in rows))
-    return path
-
-
-@pytest.mark.parametrize("rows, plusargs, code", [([(30, -0.01, -0.01, 0)], [], 441),
-                                                  ([(30, 0.01, 0.01, 0)], [], 504),
-                                                  ([(30, -0.006, 0, 0)], [], 464),
-                                                  ([(30, 0, -0.006, 0)], [], 462),
-                                                  ([(30, -0.005, -0.005, 0)], ["+cv_over_cint=0.125"], 441)])
-def test_residues_after_each_decision_and_cap_ratio_are_inputs(binary, tmp_path, rows, plusargs, code):
-    result, codes = convert(binary, flat_with_integrator(tmp_path, rows), [(25, 16)], tmp_path, *plusargs)
+# BLOCK RUN PARAMETERS
+# With a residue d on vint every cycle and gain g, the balance is mu = (alpha dVbe + d / (g Cv/Cint)) / (Vbe + alpha dVbe).
+# Flat tables, trim 16: d = -10 mV gives mu = (0.6 - 0.04) / 1.3 = 0.430769, 1023 mu = 440.68, code 441;
+# d = +10 mV gives 0.64 / 1.3 = 0.492308, 1023 mu = 503.63, code 504.
+@pytest.mark.parametrize("plusargs, code", [(["+integrator_offset_v=-0.01"], 441),
+                                            (["+integrator_offset_v=0.01"], 504),
+                                            (["+integrator_offset_v=-0.005", "+cv_over_cint=0.125"], 441),
+                                            (["+integrator_offset_v=-0.005", "+integrator_gain=0.5"], 441)])
+def test_integrator_residue_gain_and_cap_ratio_are_inputs(binary, tmp_path, plusargs, code):
+    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(25, 16)], tmp_path, *plusargs)
     assert result.returncode == 0, result.stdout + result.stderr
     assert codes == [code]
 
 
-def test_residues_are_interpolated_in_temperature(binary, tmp_path):
-    # -20 mV at -40 C to 0 at 105 C: -10 mV at 32.5 C, code 441; held at -20 mV below -40 C:
-    # mu = 0.13 / 0.325 = 0.4, 1023 mu = 409.2, code 410
-    tables = flat_with_integrator(tmp_path, [(-40, -0.02, -0.02, 0), (105, 0, 0, 0)])
-    result, codes = convert(binary, tables, [(32.5, 16), (-45, 16)], tmp_path)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert codes == [441, 410]
-
-
 def test_reset_level_is_an_input(binary, tmp_path):
     # A code is worth Cv (Vbe + alpha dVbe) / Cint = 0.325 V of vint, so starting 0.5 V off vth moves it by 1.5
-    result, codes = convert(binary, flat_with_integrator(tmp_path, [(30, 0, 0, 0.5)]), [(25, 16), (25, 16)],
-                            tmp_path)
+    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(25, 16), (25, 16)], tmp_path,
+                            "+integrator_reset_v=0.5")
     assert codes == [474, 474]
-    result, codes = convert(binary, flat_with_integrator(tmp_path, [(30, 0, 0, -0.5)]), [(25, 16)], tmp_path)
+    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(25, 16)], tmp_path, "+integrator_reset_v=-0.5")
     assert codes == [471]
 
 

@@ -8,7 +8,7 @@ sigma-delta loop counts the comparator's ones over 1,023 decisions. The density 
 
     mu = alpha*dVbe / (Vbe + alpha*dVbe)
 
-and the reading is T = A*mu + B, with A = 706.23 C and B = -278.4673 C (trim/reading.toml). One conversion takes 1,024 cycles of a 1 MHz clock, from a
+and the reading is T = A*mu + B, with A = 705.04 C and B = -276.9293 C (trim/reading.toml). One conversion takes 1,024 cycles of a 1 MHz clock, from a
 supply of 1.62 to 1.98 V, over -40 to 105 C.
 
 ```
@@ -47,9 +47,10 @@ Each figure says where it comes from:
 - **schematic**: every block from its SPICE netlist.
 - **model**: the real-number SystemVerilog model with rtl/tdt_ctrl.sv. Each run takes Vbe, dVbe and
   alpha at every trim code from a transistor run of its own sample (extracted core, schematic front
-  end and integrator), the integrator's residues after a 1 and after a 0 and its reset level at -40,
-  30 and 105 C from the same run's closed-loop packet cycles, and the comparator's offset from a short
-  block run of the same sample (benches/block_runs.py, doc/notes/model_block_runs.md).
+  end and integrator), and the integrator's gain, residue and reset level and the comparator's
+  offset from two short block runs of the same sample (benches/block_runs.py). The integrator's run
+  holds a copy of the front end's caps and switches and a stand-in bias, so a change to tdt_frontend or
+  tdt_core does not reach it (design review M3, open).
 - **RTL** and **routed logic**: tdt_ctrl in Icarus, and after the kit's OpenROAD flow for sky130hd.
 
 | Row | Specification's limit | Worst figure | At | Source | Status |
@@ -148,11 +149,10 @@ a second. The whole of CI took 59 minutes, against the plan's aim of 30 minutes.
 
 A conversion counts the comparator's ones over 1,023 decisions. The reading is
 
-    T = 706.23 C * code / 1023 - 278.4673 C
+    T = 705.04 C * code / 1023 - 276.9293 C
 
 where A and B give the least worst error of the typical model (tt, no mismatch, trim code 16, with
-the integrator's residues from the accuracy deck's closed loop and the comparator's offset from its
-block run) over -40 to 105 C, and B holds
+the integrator's and comparator's figures from their block runs) over -40 to 105 C, and B holds
 half a code. Trim scales alpha in steps of 0.288 % of alpha*Cv around
 code 16, which moves the reading by about 0.5 C a code over -8.0 to +7.5 C. The production trim
 takes one conversion at a known 30 C:
@@ -160,7 +160,7 @@ takes one conversion at a known 30 C:
 1. Hold the part at 30 C, set trim[4:0] to 16, raise en and wait at least 18 clock cycles.
 2. Pulse start and read code when done rises.
 3. Run `python3 trim/tdt_trim.py CODE 16`. It prints the trim code that brings the reading to
-   29.644 C, the typical part's reading at 30 C, or refuses a code outside the trim span.
+   29.703 C, the typical part's reading at 30 C, or refuses a code outside the trim span.
 4. Program trim[4:0] with that code.
 
 The datasheet (doc/datasheet.md) gives the pins, the timing of en, start and done, and the plots.

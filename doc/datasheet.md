@@ -65,7 +65,7 @@ code 16; the five trim bits add or take away units of 0.288 % of alpha*Cv.
 
 ## Reading
 
-    T = A * code / 1023 + B,   A = 706.23 C,   B = -278.4673 C
+    T = A * code / 1023 + B,   A = 705.04 C,   B = -276.9293 C
 
 A and B give the least worst error of the typical model (tt, no mismatch, trim code 16) over -40
 to 105 C, and B holds half a code, since the count lies 0 to 1 code above 1023 * mu. They are
@@ -80,7 +80,7 @@ about 0.5 C a code, over -8.0 to +7.5 C. One conversion at a known temperature s
 1. Hold the part at 30 C. Set trim[4:0] to 16, raise en and wait at least 18 clock cycles.
 2. Pulse start and read code[9:0] when done rises.
 3. Run `python3 trim/tdt_trim.py CODE 16`. It prints the trim code that brings this part's
-   reading at 30 C to 29.644 C, the typical part's reading there. It refuses, with an
+   reading at 30 C to 29.703 C, the typical part's reading there. It refuses, with an
    error and a non-zero exit, a code that is not a whole number from 0 to 1,023 and a part
    that would need a trim code outside 0 to 31.
 4. Program trim[4:0] with that code. The part is then read with A and B above.
@@ -180,9 +180,11 @@ The plots are made by `make plots` (doc/plot_figures.py) from the run folders of
   sky130hd; it is not joined to the analog in a layout.
 - The accuracy figures come from the real-number model with the control's own RTL. Each of the
   72 runs (24 mismatch samples at each of three corners) takes Vbe, dVbe and alpha at every trim
-  code from a transistor run of that sample, the integrator's residues after each decision and
-  its reset level at -40, 30 and 105 C from the closed loop of the same run, and the comparator's
-  offset from a short block run of that sample. The model
+  code from a transistor run of that sample, and the integrator's gain, residue and reset level
+  and the comparator's offset from short block runs of that sample. The model holds the
+  integrator's residue at the corner's own value over the whole temperature range, and the
+  integrator's block run uses a copy of the front end's caps and switches with a stand-in bias
+  (design review M3). The model
   agrees with the transistor channel's 128 decisions at tt and 27 C (row model_agreement).
 - supply_shift is not met: the reading moves by up to 0.40 C over 1.62 to 1.98 V, against the
   specification's 0.3 C (doc/notes/supply_shift.md).
