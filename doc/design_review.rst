@@ -192,4 +192,6 @@ the case now, and which part of that coverage is not built yet.
        temperature. A common gain error of both packets leaves the density unchanged, so the
        two residues are all the model needs, and M1's open point on temperature closes with it.
      - Open. The copy's sizes match tdt_frontend and carry their reasons; nothing checks that
-       they stay the same.
+       they stay the same. The plan was built once with the loop closed and gave every accuracy
+       run a figure, but its CI run could not finish, and it was reverted until one can
+       (doc/notes/integrator_closed_loop_cost.md).

@@ -33,12 +33,15 @@ supply of 1.62 to 1.98 V, over -40 to 105 C.
 
 The figures below come from CI's run of `.ci/run` on a clean clone of commit 7c55f76, started on
 2026-12-26 at 00:06 UTC and ended with exit code 0 after 59 minutes (`signoff run` on
-signoff/tdt_core.toml and signoff/tokdietherm.toml, then `make test`, 182 passed). The last lines
-were `SIGNOFF PASS tdt_core` and `SIGNOFF OPEN tokdietherm`: the one row that fails,
-supply_shift, is listed in signoff/pending. Nothing of tokdietherm is signed off. A second run of
-`.ci/run` on a clean clone of commit de61a8e, which shares one parser between two benches and adds
-comments and design review M3, started at 01:11 UTC, ended with exit code 0 and printed the same
-figure for every row (spec check 2,650 s, faults 918 s, all five faults caught).
+signoff/tdt_core.toml and signoff/tokdietherm.toml, then `make test`, 182 passed). The last lines were `SIGNOFF PASS tdt_core` and `SIGNOFF OPEN tokdietherm`: the one row
+that fails, supply_shift, is listed in signoff/pending. Nothing of tokdietherm is signed off. A second
+run of `.ci/run` on a clean clone of commit de61a8e, which shares one parser between two benches and
+adds comments and design review M3, started at 01:11 UTC, ended with exit code 0 and printed the same
+figure for every row (spec check 2,650 s, faults 918 s, all five faults caught). Those two commits
+were made in a session that a machine shutdown cut off before it landed; the same work was committed
+again as 7068b77, whose tree is that of de61a8e.
+
+CI_THIRD_RUN_PLACEHOLDER
 
 Each figure says where it comes from:
 
