@@ -41,7 +41,14 @@ figure for every row (spec check 2,650 s, faults 918 s, all five faults caught).
 were made in a session that a machine shutdown cut off before it landed; the same work was committed
 again as 7068b77, whose tree is that of de61a8e.
 
-CI_THIRD_RUN_PLACEHOLDER
+A third run of `.ci/run`, on a clean clone of 9ef9ed8 (the tree of 7068b77) on this session's
+machine, started at 06:48 UTC and had not ended when the session closed: this machine ran the
+benches about 2.8 times slower (its first 32 accuracy runs took 361 to 452 s, 390 s on average,
+against 137 s in the first run). Its accuracy runs that had ended gave the same figures as the first
+run (tt: worst 1.57 C trimmed at sample 15, untrimmed up to 3.16 C; ss_cold sample 3: 1.77 C). The
+conversion and agreement benches now allow 90 minutes a run, since on such a machine the transistor
+conversions can pass the 40 minutes that the conversion bench allowed before
+(doc/notes/integrator_closed_loop_cost.md).
 
 Each figure says where it comes from:
 

@@ -105,8 +105,8 @@ The host reads code after done rises and before it asks for the next conversion.
 
 Every figure below comes from one run, CI's run of `.ci/run` on a clean clone of commit 7c55f76 on
 2026-12-26 (`signoff run` on signoff/tokdietherm.toml and signoff/tdt_core.toml), named "CI's run"
-below. That commit did not land; its circuits, benches, logic and model are those of 7068b77 (the
-README says how). Each says where it comes from: **extracted core** is tdt_core simulated from its drawn layout
+below. That commit did not land. 7068b77 holds the same work with one parser shared between two
+benches and more comments, and CI's run of that tree printed the same figures (README, Results). Each says where it comes from: **extracted core** is tdt_core simulated from its drawn layout
 (capacitance-only extraction) with the other blocks as schematics; **schematic** is every block from
 its SPICE netlist; **model** is the real-number model with the control's RTL, fed from transistor
 block runs of each sample; **RTL** and **routed logic** are the control in Icarus and after the
