@@ -43,9 +43,10 @@ again as 7068b77, whose tree is that of de61a8e.
 
 A third run of `.ci/run`, on a clean clone of 9ef9ed8 (the tree of 7068b77) on this session's
 machine, started at 06:48 UTC and had not ended when the session closed: this machine ran the
-benches about 2.8 times slower (its first 32 accuracy runs took 361 to 452 s, 390 s on average,
-against 137 s in the first run). Its accuracy runs that had ended gave the same figures as the first
-run (tt: worst 1.57 C trimmed at sample 15, untrimmed up to 3.16 C; ss_cold sample 3: 1.77 C). The
+benches about 2.9 times slower (its 72 accuracy runs took 339 to 475 s, 393 s on average, against
+137 s in the first run). They gave the same figures as the first run: accuracy_trimmed worst 1.77 C
+(tt 1.57 at sample 15, ss_cold 1.77 at sample 3, ff_hot 1.53 at sample 8), accuracy_untrimmed 0.71
+to 3.89 C. Its transistor conversions started only after the accuracy runs, at 07:47 UTC. The
 conversion and agreement benches now allow 90 minutes a run, since on such a machine the transistor
 conversions can pass the 40 minutes that the conversion bench allowed before
 (doc/notes/integrator_closed_loop_cost.md).
