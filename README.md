@@ -46,7 +46,9 @@ machine, started at 06:48 UTC and had not ended when the session closed: this ma
 benches about 2.9 times slower (its 72 accuracy runs took 339 to 475 s, 393 s on average, against
 137 s in the first run). They gave the same figures as the first run: accuracy_trimmed worst 1.77 C
 (tt 1.57 at sample 15, ss_cold 1.77 at sample 3, ff_hot 1.53 at sample 8), accuracy_untrimmed 0.71
-to 3.89 C. Its transistor conversions started only after the accuracy runs, at 07:47 UTC. The
+to 3.89 C. Its transistor conversions started only after the accuracy runs; the tt conversion
+started at 07:47 UTC and was still running at 08:27, at the 40 minutes that the conversion bench then
+allowed, so that run fails on its conversion rows. The
 conversion and agreement benches now allow 90 minutes a run, since on such a machine the transistor
 conversions can pass the 40 minutes that the conversion bench allowed before
 (doc/notes/integrator_closed_loop_cost.md).
