@@ -12,7 +12,9 @@ from pathlib import Path
 import block_runs
 
 ROOT = Path(__file__).resolve().parents[1]
-DECK = ROOT / "benches/accuracy.sp"
+FRONT_DECK = ROOT / "benches/accuracy_front.sp"
+READOUT_DECK = ROOT / "benches/accuracy_readout.sp"
+PACKET_DECK = ROOT / "benches/accuracy_packets.sp"
 INTEGRATOR = ROOT / "spice/tdt_integrator.spice"
 MODEL = ROOT / "build/model/accuracy_tb.vvp"
 MODEL_SOURCES = [ROOT / "rtl/tdt_ctrl.sv", ROOT / "model/tdt_analog_model.sv", ROOT / "benches/accuracy_tb.sv"]
@@ -40,7 +42,8 @@ class AccuracyError(Exception):
 
 # SPICE RESULTS
 def parse_spice(text):
-    """The tagged lines that benches/accuracy.sp echoes. Any ngspice error or failed measure voids the run."""
+    """The tagged lines that the readout and packet decks echo, from their two logs read as one. Any ngspice
+    error or failed measure voids the run."""
     try:
         results = block_runs.parse_spice(text, tuple(FIELDS), FIELDS)
     except block_runs.BlockRunError as error:
@@ -345,21 +348,24 @@ def read_tables(path):
 
 
 # BENCH
-def write_deck(directory, header, netlist):
+def write_deck(directory, header, netlist, name, deck, integrator=False):
+    """One of the two decks of a sample: the kit's header and the cells, then the shared front part, then the
+    deck's own part. Both include the same front part first, so its devices draw the same mismatch in both."""
     corner = os.environ.get("SIGNOFF_CORNER", "")
     seed = os.environ.get("SIGNOFF_SEED", "")
-    path = Path(directory) / "accuracy_run.sp"
-    path.write_text(f"tokdietherm accuracy, {corner} sample {seed}\n"
+    path = Path(directory) / f"{name}.sp"
+    path.write_text(f"tokdietherm accuracy {name}, {corner} sample {seed}\n"
                     f".include {header}\n"
                     f".include {netlist}\n"
-                    f".include {INTEGRATOR}\n"
-                    f".include {DECK}\n"
+                    + (f".include {INTEGRATOR}\n" if integrator else "")
+                    + f".include {FRONT_DECK}\n"
+                    f".include {deck}\n"
                     ".end\n")
     return path
 
 
 def run_spice(deck, directory):
-    log = Path(directory) / "accuracy_spice.log"
+    log = Path(deck).with_suffix(".log")
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory, stdout=handle,
                                 stderr=subprocess.STDOUT, timeout=1800)
@@ -390,7 +396,10 @@ class Characterisation:
 def characterise(directory, header, netlist):
     """Tables and parameters of the model from the block runs of this corner and sample."""
     started = time.monotonic()
-    results = parse_spice(run_spice(write_deck(directory, header, netlist), directory))
+    readout_log = run_spice(write_deck(directory, header, netlist, "accuracy_readout", READOUT_DECK), directory)
+    packet_log = run_spice(write_deck(directory, header, netlist, "accuracy_packets", PACKET_DECK, integrator=True),
+                           directory)
+    results = parse_spice(readout_log + packet_log)
     readout = readout_table(results["readout"])
     capacitances = alpha_capacitances(results["alphacap"])
     alphas = alpha_table(results, readout, capacitances)

@@ -55,7 +55,7 @@ xsalpha1 bottom_alpha hold_alpha e1 e1 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.
 xsalpha8 bottom_alpha take_alpha e8 e8 sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xscv1 e1 take_cv bottom_cv bottom_cv sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xscv0 bottom_cv hold_cv 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwvg vg 0 30f $ wire estimates of the front end (20f) and of the route to the integrator (10f, as in benches/accuracy.sp)
+cwvg vg 0 30f $ wire estimates of the front end (20f) and of the route to the integrator (10f, as in benches/accuracy_packets.sp)
 cwalpha bottom_alpha 0 50f $ bottom plate to substrate and wire
 cwcv bottom_cv 0 10f $ bottom plate to substrate and wire
 
@@ -67,8 +67,9 @@ cbs bs 0 10f $ select latch and logic input
 
 * At the default trtol of 7 the steps of vint scattered by 0.2 mV between runs whose inputs differed by a
 * rounding. A trtol of 1 agreed with a reltol of 1e-5 within 3 uV at tt, and a 2 ns maximum step with 10 ns
-* within 6 uV, in about the time of the default.
-.option reltol=1e-4 trtol=1 klu
+* within 6 uV, in about the time of the default. The operating point falls back to gmin stepping, so noopiter
+* starts there: 40 s became 34 s at tt with the same figures.
+.option reltol=1e-4 trtol=1 klu noopiter
 
 .control
 set num_threads=1

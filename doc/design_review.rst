@@ -49,7 +49,7 @@ the case now, and which part of that coverage is not built yet.
        (doc/notes/packet_settle_measurement.md). What is left sits on the summing node at the
        end of phi2e (finite gain and the strobe's kick). The part that trim at 30 C can't
        remove is about 0.08 C. The goal of 1e-4 is not met.
-       The accuracy bench takes each sample's own packets at -40, 30 and 105 C into the model,
+       The accuracy bench takes each sample's own packets at -40 and 105 C into the model,
        together with the integrator's residue of every cycle from its own block run (M1), and
        row ``accuracy_trimmed`` holds at every corner (see the README for its figures).
    * - R4
@@ -187,8 +187,8 @@ the case now, and which part of that coverage is not built yet.
        real front end can't give, to part the gain from the residue.
      - serious
      - Not fixed. Plan: take the vint step after each decision from the channel's own packet
-       runs in ``benches/accuracy.sp`` (real core, front end and trim array, bs forced) at -40,
-       30 and 105 C, and give the model a residue after a 1 and after a 0 as a table in
+       runs in ``benches/accuracy_packets.sp`` (real core, front end and trim array, bs
+       forced), and give the model a residue after a 1 and after a 0 as a table in
        temperature. A common gain error of both packets leaves the density unchanged, so the
        two residues are all the model needs, and M1's open point on temperature closes with it.
      - Open. The copy's sizes match tdt_frontend and carry their reasons; nothing checks that

@@ -28,9 +28,9 @@ module tdt_analog_model #(
     localparam int TRIM_CODES = 32;
 
     // BLOCK RUN TABLES
-    // Written by the accuracy bench from one ngspice run of core, front end and integrator: Vbe of QR1 and
-    // dVbe of QR1 and QR8 against temperature, and the effective alpha at every trim code at a few
-    // temperatures, which carries the packets' settling. The integrator's and comparator's figures come as
+    // Written by the accuracy bench from two ngspice runs of one mismatch sample: Vbe of QR1 and dVbe of QR1
+    // and QR8 against temperature (core and front end), and the effective alpha at every trim code at a few
+    // temperatures (the whole channel), which carries the packets' settling. The integrator's and comparator's figures come as
     // plusargs from their own block runs (benches/block_runs.py) at the same corner; the parameters' defaults
     // are an ideal channel.
     int  readout_points;

@@ -1,0 +1,51 @@
+# CI passed its 7,200 s limit
+
+## What failed
+
+The landing run of commit 0e9dd3e did not finish within the 7,200 s that CI allows. A clean-clone run
+of the same tree on a machine of the same speed had shown the order of the work: signoff runs the
+benches in the order of the specification's rows, so the 72 accuracy runs came first and took 58
+minutes (393 s a run on average, eight at once), the supply runs took the workers for the next 12, and
+only then did the transistor conversions start, each of which took over 45 minutes there. The faults
+check reruns the typical conversion for the alpha slip after the spec check, which adds one more.
+
+## Cause
+
+The whole of CI is about the accuracy phase, then the supply runs, then one conversion, then one
+conversion again in the faults check. Three things made those long:
+
+- The readout sweep solved the whole channel at each of its 30 temperatures, and every point of a
+  `.dc temp` sweep of tdt_core falls back from Newton to gmin stepping, whatever the step (1 C or 5 C)
+  or the iteration limit. At tt the sweep took 103 s, and the six AC runs of the trim caps 32 s.
+- The packet runs took three temperatures (-40, 30 and 105 C), each with its own operating point of
+  the whole channel (gmin stepping again) and 2.87 us of transient.
+- The conversion runs the logic's XSPICE models, and with those in the circuit ngspice truncates at
+  trtol 1 (its xtrtol) instead of 7. A 40 us stretch of the conversion at tt took 37,553 time points
+  against 13,980 with the logic's bridges taken out; trtol and itl4 in `.option` changed nothing, which
+  is how this showed. Most of the steps sit at the clock edges and the strobe; the quiet parts of each
+  cycle ran at the 2 ns maximum step.
+
+## Fix
+
+- The accuracy bench now runs two decks that include the same front part (benches/accuracy_front.sp:
+  supply, pin drivers, tdt_core, tdt_frontend). A sample's mismatch is drawn instance by instance in
+  netlist order, so both decks draw the same values for the core and the front end; the packet runs
+  check that their starting Vbe and dVbe match the readout sweep at each temperature, as before. The
+  readout deck holds phase 1 and the summing node with ideal sources and sweeps only the core and the
+  front end, with `noopiter` (gmin stepping at once): 38 s instead of 103 s at tt with the same
+  readout figures, and trim capacitances within 1e-5. The packet deck runs -40 and 105 C only; alpha at 30 C lay 7e-5 of its value
+  below the line through the two ends at tt, 3.8e-5 above it at ss_cold sample 3 and 3.8e-4 below it
+  at ff_hot sample 1 (about 0.01, 0.01 and 0.07 C of reading). The integrator's block run starts its
+  operating point with gmin stepping too (40 s to 34 s). An accuracy run at tt took 199 s with three
+  other simulations beside it, against 277 s alone before, and gave error_trimmed_c 0.656 C instead of
+  0.663 C.
+- The conversion deck keeps reltol 1e-4 and trtol 1, and lets the quiet parts take steps of up to 10
+  ns, with KLU: the 40 us stretch took 0.7 times as long with the same 19 decisions. A supply run at
+  ff_hot and 30 C with the same two changes (supply bench, no XSPICE, so trtol 7) drifted by up to
+  1.2 mV on vint over 22 cycles and moved shift_c from 0.18 to 0.37 C, so the supply bench keeps a 2 ns
+  step and the sparse solver. KLU alone moved shift_c to 0.15 C there: the supply figure carries about
+  0.03 C of numerical noise.
+- Tried and left out: ngspice's device bypass (half the time, but the supply run's steps of one kind
+  then differed by over 20 %), reltol 3e-4 (other decisions in the supply run), gear integration
+  (slower), gminsteps=10 in the readout sweep (11 of 30 points fell into the zero-current state and were
+  taken again from a wake-up, and one landed 0.1 mV off in dVbe).
