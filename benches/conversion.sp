@@ -58,14 +58,16 @@ xa vdda 0 en clk run rst_int trim0 trim1 trim2 trim3 trim4 bs tdt_analog
 
 * The StrongARM and SR latches are bistable: at the default reltol of 1e-3 a long time step let Newton land in
 * the other state, and the comparator's decision came out wrong for inputs up to 180 mV. 1e-4 keeps every decision.
-* With the logic's XSPICE models in the circuit, ngspice truncates at trtol 1 (its xtrtol), not the default 7,
-* which doubles the steps at every edge. That is kept. The quiet parts of a cycle take steps of up to 10 ns
-* instead of 2 ns, and KLU solves the matrix: on a 40 us stretch at tt the run took 0.7 times as long with the
-* same 19 decisions (doc/notes/ci_time_limit.md).
+* With the logic's XSPICE models in the circuit, ngspice truncates at its xtrtol of 1 instead of trtol 7, which
+* doubles the steps at every edge; set back to 7 below, the deck truncates as the supply bench does. The quiet
+* parts of a cycle take steps of up to 10 ns instead of 2 ns, and KLU solves the matrix. On a 40 us stretch at
+* tt the three changes took the run from 37,553 to 13,185 time points with the same 19 decisions, and moved
+* the mean emitter voltages by 8 uV (doc/notes/ci_time_limit.md).
 .option reltol=1e-4 klu
 .tran 2n {tstop} 0 10n
 
 .control
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

@@ -33,19 +33,19 @@ conversion again in the faults check. Three things made those long:
   check that their starting Vbe and dVbe match the readout sweep at each temperature, as before. The
   readout deck holds phase 1 and the summing node with ideal sources and sweeps only the core and the
   front end, with `noopiter` (gmin stepping at once): 38 s instead of 103 s at tt with the same
-  readout figures, and trim capacitances within 1e-5. The packet deck runs -40 and 105 C only; alpha at 30 C lay 7e-5 of its value
-  below the line through the two ends at tt, 3.8e-5 above it at ss_cold sample 3 and 3.8e-4 below it
-  at ff_hot sample 1 (about 0.01, 0.01 and 0.07 C of reading). The integrator's block run starts its
-  operating point with gmin stepping too (40 s to 34 s). An accuracy run at tt took 199 s with three
-  other simulations beside it, against 277 s alone before, and gave error_trimmed_c 0.656 C instead of
-  0.663 C.
+  readout figures, and trim capacitances within 1e-5. The packet deck runs -40 and 105 C only; alpha
+  at 30 C lay 7e-5 of its value below the line through the two ends at tt, 3.8e-5 above it at ss_cold
+  sample 3 and 3.8e-4 below it at ff_hot sample 1 (about 0.01, 0.01 and 0.07 C of reading). The
+  integrator's block run starts its operating point with gmin stepping too (40 s to 34 s). An accuracy
+  run at tt took 199 s with three other simulations beside it, against 277 s alone before, and gave
+  error_trimmed_c 0.656 C instead of 0.663 C.
 - The conversion deck keeps reltol 1e-4 and trtol 1, and lets the quiet parts take steps of up to 10
   ns, with KLU: the 40 us stretch took 0.7 times as long with the same 19 decisions. A supply run at
-  ff_hot and 30 C with the same two changes (supply bench, no XSPICE, so trtol 7) drifted by up to
-  1.2 mV on vint over 22 cycles and moved shift_c from 0.18 to 0.37 C, so the supply bench keeps a 2 ns
+  ff_hot and 30 C with the same two changes (supply bench, no XSPICE, so trtol 7) drifted by up to 1.2
+  mV on vint over 22 cycles and moved shift_c from 0.18 to 0.37 C, so the supply bench keeps a 2 ns
   step and the sparse solver. KLU alone moved shift_c to 0.15 C there: the supply figure carries about
   0.03 C of numerical noise.
 - Tried and left out: ngspice's device bypass (half the time, but the supply run's steps of one kind
   then differed by over 20 %), reltol 3e-4 (other decisions in the supply run), gear integration
-  (slower), gminsteps=10 in the readout sweep (11 of 30 points fell into the zero-current state and were
-  taken again from a wake-up, and one landed 0.1 mV off in dVbe).
+  (slower), gminsteps=10 in the readout sweep (11 of 30 points fell into the zero-current state and
+  were taken again from a wake-up, and one landed 0.1 mV off in dVbe).
