@@ -154,11 +154,13 @@ the case now, and which part of that coverage is not built yet.
      - minor
      - The accuracy bench forces bs in its packet runs and keeps the comparator on vint as a
        load (doc/notes/accuracy_comparator_step.md).
-     - The conversion bench runs with reltol 1e-4 and, because the logic's XSPICE models are in
-       its circuit, ngspice truncates it at trtol 1 (its xtrtol) rather than the default 7 at
-       which the accuracy deck's flip was seen (doc/notes/ci_time_limit.md). Its quiet parts
-       now take steps of up to 10 ns. Its ff_hot run holds conversion_corners; the sample case
-       was not rerun there.
+     - Until the change recorded in doc/notes/ci_time_limit.md the conversion bench ran at
+       trtol 1, because ngspice truncates at its xtrtol of 1 when XSPICE models are in the
+       circuit. It now sets xtrtol to 7, the trtol at which the accuracy deck's flip was seen
+       and at which the supply bench has always run, with reltol 1e-4 and steps of up to 10 ns
+       in the quiet parts. Its ff_hot run holds conversion_corners; the sample case was not
+       rerun there. Open: the conversion is judged at trtol 7 without a check of each decision
+       against vint.
    * - M1
      - The model held the integrator ideal. Its block run at tt leaves a residue of -0.76 mV on
        vint in every cycle (switch charge and the strobe's kick), -3.0 mV in the units of the

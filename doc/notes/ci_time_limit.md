@@ -6,7 +6,9 @@ The landing run of commit 0e9dd3e did not finish within the 7,200 s that CI allo
 of the same tree on a machine of the same speed had shown the order of the work: signoff runs the
 benches in the order of the specification's rows, so the 72 accuracy runs came first and took 58
 minutes (393 s a run on average, eight at once), the supply runs took the workers for the next 12, and
-only then did the transistor conversions start, each of which took over 45 minutes there. The faults
+only then did the transistor conversions start; the typical one had run 40 minutes when that session
+closed. A typical conversion alone on this session's machine, with other runs beside it, took 45
+minutes. The faults
 check reruns the typical conversion for the alpha slip after the spec check, which adds one more.
 
 ## Cause
@@ -20,10 +22,11 @@ conversion again in the faults check. Three things made those long:
 - The packet runs took three temperatures (-40, 30 and 105 C), each with its own operating point of
   the whole channel (gmin stepping again) and 2.87 us of transient.
 - The conversion runs the logic's XSPICE models, and with those in the circuit ngspice truncates at
-  trtol 1 (its xtrtol) instead of 7. A 40 us stretch of the conversion at tt took 37,553 time points
-  against 13,980 with the logic's bridges taken out; trtol and itl4 in `.option` changed nothing, which
-  is how this showed. Most of the steps sit at the clock edges and the strobe; the quiet parts of each
-  cycle ran at the 2 ns maximum step.
+  trtol 1 (its xtrtol) instead of 7. A 40 us stretch of the conversion at tt with a 10 ns maximum step
+  took 23,031 time points, 13,980 with the logic taken out (run and rst_int from sources), and 24,651
+  with the logic out and one adc_bridge left in, on any node; trtol 20 and itl4 40 in `.option` left the
+  count unchanged, which is how this showed. Most of the steps sit at the clock edges and the strobe.
+  With the deck's 2 ns maximum step the stretch took 37,553 time points, the rest in the quiet parts.
 
 ## Fix
 
@@ -39,13 +42,17 @@ conversion again in the faults check. Three things made those long:
   integrator's block run starts its operating point with gmin stepping too (40 s to 34 s). An accuracy
   run at tt took 199 s with three other simulations beside it, against 277 s alone before, and gave
   error_trimmed_c 0.656 C instead of 0.663 C.
-- The conversion deck keeps reltol 1e-4 and trtol 1, and lets the quiet parts take steps of up to 10
-  ns, with KLU: the 40 us stretch took 0.7 times as long with the same 19 decisions. A supply run at
-  ff_hot and 30 C with the same two changes (supply bench, no XSPICE, so trtol 7) drifted by up to 1.2
-  mV on vint over 22 cycles and moved shift_c from 0.18 to 0.37 C, so the supply bench keeps a 2 ns
+- The conversion deck keeps reltol 1e-4, sets xtrtol to 7 so that it truncates as the supply bench
+  does, lets the quiet parts take steps of up to 10 ns, and uses KLU. On the 40 us stretch at tt the
+  time points went from 37,553 to 23,031 with the 10 ns step and KLU, and to 13,185 with xtrtol 7 as
+  well (17,048 at xtrtol 3); all gave the same 19 decisions, and the mean emitter voltages moved by 0.4,
+  2 and 8 uV. A supply run at ff_hot and 30 C with the 10 ns step and KLU (the supply bench has no
+  XSPICE, so it runs at trtol 7) kept its decisions but drifted by up to 1.2 mV on vint over 22 cycles
+  and moved shift_c from 0.18 to 0.37 C, about 3e-4 of density, so the supply bench keeps its 2 ns
   step and the sparse solver. KLU alone moved shift_c to 0.15 C there: the supply figure carries about
-  0.03 C of numerical noise.
-- Tried and left out: ngspice's device bypass (half the time, but the supply run's steps of one kind
+  0.03 C of numerical noise. trtol 7 is the setting at which the accuracy deck once saw a StrongARM
+  decision flip (design review C3); the conversion is not checked decision by decision against vint.
+- Tried and left out: ngspice's device bypass (a fifth less time, but the supply run's steps of one kind
   then differed by over 20 %), reltol 3e-4 (other decisions in the supply run), gear integration
   (slower), gminsteps=10 in the readout sweep (11 of 30 points fell into the zero-current state and
   were taken again from a wake-up, and one landed 0.1 mV off in dVbe).

@@ -47,8 +47,9 @@ that the rest of the work, which had passed CI whole before, could land without 
 change; M3 stays open. The next try brings it back (revert the two reverts) and runs CI whole. To make
 the accuracy run cheaper: trtol=1 only around the strobes, fewer readout points where the tables are
 smooth, and a measure of which part of the run costs what. The conversion bench, which runs the loop
-closed, was thought to run at trtol 7 and so to risk the same flip; it runs at trtol 1, because ngspice
-truncates at its xtrtol of 1 when XSPICE models are in the circuit (doc/notes/ci_time_limit.md).
+closed, was thought to run at trtol 7 and so to risk the same flip; it ran at trtol 1, because ngspice
+truncates at its xtrtol of 1 when XSPICE models are in the circuit. To fit CI's time it now sets xtrtol
+to 7, so the risk applies to it from then on (doc/notes/ci_time_limit.md).
 
 A later change measured the costs and made the accuracy run cheaper without trtol 1 in the packet runs
 (doc/notes/ci_time_limit.md); M3's closed loop has not been brought back on top of it.
