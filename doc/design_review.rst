@@ -79,8 +79,10 @@ the case now, and which part of that coverage is not built yet.
      - Per-check times in the README. Five [[fault]] entries, each aimed at one short row or
        command: the alpha slip at conversion_typical (one run at tt) and, through ``make
        accuracy``, at the production trim script, the Miller cap at ptat_loop_pm, the pair's
-       drains at the core's LVS and the early done at logic_bench. CI's run of commit 7c55f76
-       caught all five; the faults check took 893 s.
+       drains at the core's LVS and the early done at logic_bench. CI's run of commit 56b6ab8
+       caught all five; the faults check took 870 s, mostly the typical conversion. On that
+       machine the tree before 56b6ab8 passed CI's limit of 7,200 s, and the accuracy run and
+       the conversion were made cheaper; CI then took 77 minutes (doc/notes/ci_time_limit.md).
    * - R7
      - done stayed high for two or three edges after start, and a short start pulse could miss
        every clock edge.

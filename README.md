@@ -31,27 +31,22 @@ supply of 1.62 to 1.98 V, over -40 to 105 C.
 
 ## Results
 
-The figures below come from CI's run of `.ci/run` on a clean clone of commit 7c55f76, started on
-2026-12-26 at 00:06 UTC and ended with exit code 0 after 59 minutes (`signoff run` on
-signoff/tdt_core.toml and signoff/tokdietherm.toml, then `make test`, 182 passed). The last lines were `SIGNOFF PASS tdt_core` and `SIGNOFF OPEN tokdietherm`: the one row
-that fails, supply_shift, is listed in signoff/pending. Nothing of tokdietherm is signed off. A second
-run of `.ci/run` on a clean clone of commit de61a8e, which shares one parser between two benches and
-adds comments and design review M3, started at 01:11 UTC, ended with exit code 0 and printed the same
-figure for every row (spec check 2,650 s, faults 918 s, all five faults caught). Those two commits
-were made in a session that a machine shutdown cut off before it landed; the same work was committed
-again as 7068b77, whose tree is that of de61a8e.
+The figures below come from CI's run of `.ci/run` on a clean clone of commit 56b6ab8, started on
+2026-12-26 at 12:54 UTC on this session's machine (8 cores), which ended with exit code 0 after 77
+minutes (`signoff run` on signoff/tdt_core.toml and signoff/tokdietherm.toml, then `make test`, 182
+passed). The last lines were `SIGNOFF PASS tdt_core` and `SIGNOFF OPEN tokdietherm`: the one row that
+fails, supply_shift, is listed in signoff/pending. Nothing of tokdietherm is signed off. The commits
+after 56b6ab8 change documentation and plots only.
 
-A third run of `.ci/run`, on a clean clone of 9ef9ed8 (the tree of 7068b77) on this session's
-machine, started at 06:48 UTC and had not ended when the session closed: this machine ran the
-benches about 2.9 times slower (its 72 accuracy runs took 339 to 475 s, 393 s on average, against
-137 s in the first run). They gave the same figures as the first run: accuracy_trimmed worst 1.77 C
-(tt 1.57 at sample 15, ss_cold 1.77 at sample 3, ff_hot 1.53 at sample 8), accuracy_untrimmed 0.71
-to 3.89 C. Its transistor conversions started only after the accuracy runs; the tt conversion
-started at 07:47 UTC and was still running at 08:27, at the 40 minutes that the conversion bench then
-allowed, so that run fails on its conversion rows. The
-conversion and agreement benches now allow 90 minutes a run, since on such a machine the transistor
-conversions can pass the 40 minutes that the conversion bench allowed before
-(doc/notes/integrator_closed_loop_cost.md).
+The same design had passed CI in 59 minutes on a faster machine (commit 7c55f76, 2026-12-26 00:06
+UTC). On a machine of this speed that tree's CI passed the 7,200 s that CI allows, because its
+accuracy runs, its transistor conversions and the faults check's conversion each took two to three
+times as long (doc/notes/ci_time_limit.md). Commit f1c5e53 and the two after it made the accuracy run
+and the conversion cheaper without changing the circuits: the accuracy bench now sweeps the readout
+pair on the core and front end alone and takes its packets at -40 and 105 C, and the conversion deck
+truncates at trtol 7 with steps of up to 10 ns in the quiet parts. Every row's figure is that of the
+run of 7c55f76 to the digits shown below, but for the untrimmed accuracy (0.71 to 3.89 C before) and
+the worst trimmed sample at ff_hot (sample 8 before, sample 24 now, both 1.53 C).
 
 Each figure says where it comes from:
 
@@ -59,8 +54,9 @@ Each figure says where it comes from:
   the other blocks as schematics. Every bench that instantiates tdt_core runs it this way.
 - **schematic**: every block from its SPICE netlist.
 - **model**: the real-number SystemVerilog model with rtl/tdt_ctrl.sv. Each run takes Vbe, dVbe and
-  alpha at every trim code from a transistor run of its own sample (extracted core, schematic front
-  end and integrator), and the integrator's gain, residue and reset level and the comparator's
+  alpha at every trim code from two transistor runs of its own sample (extracted core, schematic front
+  end and integrator: the readout sweep and trim caps on core and front end, the packets on the whole
+  channel at -40 and 105 C), and the integrator's gain, residue and reset level and the comparator's
   offset from two short block runs of the same sample (benches/block_runs.py). The integrator's run
   holds a copy of the front end's caps and switches and a stand-in bias, so a change to tdt_frontend or
   tdt_core does not reach it (design review M3, open).
@@ -70,7 +66,7 @@ Each figure says where it comes from:
 |---|---|---|---|---|---|
 | accuracy_trimmed | within 3.0 C | 1.77 C (tt 1.57, ss_cold 1.77, ff_hot 1.53) | ss_cold sample 3 | model, 72 runs | met |
 | accuracy_trimmed_stretch | within 2.0 C | 1.77 C | ss_cold sample 3 | model, 72 runs | met (stretch) |
-| accuracy_untrimmed | reported | 0.71 to 3.89 C (worst tt 3.16, ss_cold 3.89, ff_hot 2.86) | ss_cold | model, 72 runs | reported |
+| accuracy_untrimmed | reported | 0.70 to 3.90 C (worst tt 3.16, ss_cold 3.90, ff_hot 2.85) | ss_cold | model, 72 runs | reported |
 | wakeup | at most 10 us | 2.70 us (tt 1.86, ff_hot 1.44) | ss_cold | extracted core | met (stretch 3 us met) |
 | startup_idle | at most 0.1 uA | 1.1e-5 uA | ff_hot | extracted core | met |
 | startup_ramp | at most 10 us | 1.18 us | tt | extracted core | met |
@@ -146,17 +142,20 @@ From build/signoff/*/report.json of that run, on 8 cores with nothing else runni
 
 | Configuration | Check | Time |
 |---|---|---|
-| tdt_core | drc, lvs, pex, spec, faults | 5.0 s, 1.2 s, 1.1 s, 2.7 s, 1.7 s |
+| tdt_core | drc, lvs, pex, spec, faults | 6.6 s, 1.6 s, 1.6 s, 4.2 s, 2.5 s |
 | tokdietherm | lock | 0 s |
-| tokdietherm | spec (every bench at every corner, 8 at once) | 2,651 s |
-| tokdietherm | faults (four entries) | 893 s |
+| tokdietherm | spec (every bench at every corner, 8 at once) | 3,716 s |
+| tokdietherm | faults (four entries) | 870 s |
 | both | liberty, reference, arcs, logic, rebuilt, goals, lef | not applicable (no Liberty view, no goal with a bound, no LEF) |
 
-Inside the spec check: an accuracy run (one sample at one corner) took 103 to 177 s, 137 s on
-average, against the plan's aim of 40 s; the three transistor conversions took 17 to 19 minutes
-each; the agreement bench took 19 minutes (its transistor conversion 17.5 minutes, the model with
-its block runs 1.8 minutes); the logic bench 39 s, the flow 54 s on two cores, the reset test under
-a second. The whole of CI took 59 minutes, against the plan's aim of 30 minutes.
+Inside the spec check, which runs the benches in the order of the specification's rows: the 72
+accuracy runs came first and took 27 minutes (one run took 161 to 245 s, 187 s on average, against
+the plan's aim of 40 s); the typical transistor conversion took 22.5 minutes beside the nine supply
+runs, and the ss_cold and ff_hot conversions 20.5 and 18.7 minutes after them; the agreement bench
+took 21 minutes (its transistor conversion 18.5 minutes, the model with its block runs 2.5 minutes);
+the logic bench 100 s, the flow about 100 s, the reset test under a second. The faults check's 870 s
+are mostly one more typical conversion, for the alpha slip. The whole of CI took 77 minutes, against the plan's aim of 30 minutes
+and CI's limit of 120.
 
 ## Reading and trim
 
@@ -189,7 +188,7 @@ The datasheet (doc/datasheet.md) gives the pins, the timing of en, start and don
 | `make model` | the real-number model with the control |
 | `make accuracy` | the typical part's accuracy (tt, no mismatch) and the reading constants fitted to it |
 | `make accuracy-samples` | every corner with its 24 mismatch samples, three runs at a time |
-| `make agreement` | the model with its block runs against the transistor channel's 128 decisions at tt, 27 C (about 30 minutes) |
+| `make agreement` | the model with its block runs against the transistor channel's 128 decisions at tt, 27 C (about 20 minutes) |
 | `make logic` | the self-checking bench of the control around the model |
 | `make reset` | the control's outputs after reset, in Icarus |
 | `make flow` | the control through the kit's OpenROAD flow for sky130hd, routed, timed at the slow and fast corners |

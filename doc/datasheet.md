@@ -103,10 +103,9 @@ The host reads code after done rises and before it asks for the next conversion.
 
 ## Results
 
-Every figure below comes from one run, CI's run of `.ci/run` on a clean clone of commit 7c55f76 on
+Every figure below comes from one run, CI's run of `.ci/run` on a clean clone of commit 56b6ab8 on
 2026-12-26 (`signoff run` on signoff/tokdietherm.toml and signoff/tdt_core.toml), named "CI's run"
-below. That commit did not land. 7068b77 holds the same work with one parser shared between two
-benches and more comments, and CI's run of that tree printed the same figures (README, Results). Each says where it comes from: **extracted core** is tdt_core simulated from its drawn layout
+below. Each says where it comes from: **extracted core** is tdt_core simulated from its drawn layout
 (capacitance-only extraction) with the other blocks as schematics; **schematic** is every block from
 its SPICE netlist; **model** is the real-number model with the control's RTL, fed from transistor
 block runs of each sample; **RTL** and **routed logic** are the control in Icarus and after the
@@ -117,7 +116,7 @@ kit's OpenROAD flow. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) a
 |---|---|---|---|---|---|
 | accuracy_trimmed | within 3.0 C | 1.77 C (tt 1.57, ss_cold 1.77, ff_hot 1.53) | ss_cold sample 3 | model, 72 runs | met |
 | accuracy_trimmed_stretch | within 2.0 C | 1.77 C | ss_cold sample 3 | model, 72 runs | met (stretch) |
-| accuracy_untrimmed | reported | 0.71 to 3.89 C (worst tt 3.16, ss_cold 3.89, ff_hot 2.86) | ss_cold | model, 72 runs | reported |
+| accuracy_untrimmed | reported | 0.70 to 3.90 C (worst tt 3.16, ss_cold 3.90, ff_hot 2.85) | ss_cold | model, 72 runs | reported |
 | wakeup | at most 10 us | 2.70 us (tt 1.86, ff_hot 1.44) | ss_cold | extracted core | met (stretch 3 us met) |
 | startup_idle | at most 0.1 uA | 1.1e-5 uA | ff_hot | extracted core | met |
 | startup_ramp | at most 10 us | 1.18 us | tt | extracted core | met |
@@ -154,15 +153,15 @@ reads within 0.66 C over -40 to 105 C before trim.
 ## Plots
 
 Trimmed error against temperature, every mismatch sample at every corner (model fed from
-transistor block runs, CI's run of commit 7c55f76):
+transistor block runs, CI's run of commit 56b6ab8):
 
 ![trimmed error](accuracy_trimmed.png)
 
-Wake-up from en at tt, 27 C (extracted core, CI's run of commit 7c55f76):
+Wake-up from en at tt, 27 C (extracted core, CI's run of commit 56b6ab8):
 
 ![wake-up](wakeup.png)
 
-Gain and phase of the PTAT loop at tt, 27 C (extracted core, CI's run of commit 7c55f76):
+Gain and phase of the PTAT loop at tt, 27 C (extracted core, CI's run of commit 56b6ab8):
 
 ![PTAT loop](ptat_loop.png)
 

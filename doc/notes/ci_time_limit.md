@@ -35,8 +35,12 @@ conversion again in the faults check. Three things made those long:
   netlist order, so both decks draw the same values for the core and the front end; the packet runs
   check that their starting Vbe and dVbe match the readout sweep at each temperature, as before. The
   readout deck holds phase 1 and the summing node with ideal sources and sweeps only the core and the
-  front end, with `noopiter` (gmin stepping at once): 38 s instead of 103 s at tt with the same
-  readout figures, and trim capacitances within 1e-5. The packet deck runs -40 and 105 C only; alpha
+  front end, with `noopiter` (gmin stepping at once). A first version left out the old deck's reltol
+  of 1e-4 and KLU, and in a clean-clone run of `.ci/run` (commit cf4cdf2, stopped at the end of its
+  accuracy runs) ss_cold sample 15 failed: its sweep at -40 C had stopped 0.22 mV high on QR1's emitter,
+  and the packet run refused to start from it. With reltol 1e-4 and KLU that point lands where the
+  packet run starts, the sweep at tt takes 26 s instead of 103 s, and the readout figures and trim
+  capacitances at tt are those of the old deck (capacitances within 1e-5). The packet deck runs -40 and 105 C only; alpha
   at 30 C lay 7e-5 of its value below the line through the two ends at tt, 3.8e-5 above it at ss_cold
   sample 3 and 3.8e-4 below it at ff_hot sample 1 (about 0.01, 0.01 and 0.07 C of reading). The
   integrator's block run starts its operating point with gmin stepping too (40 s to 34 s). An accuracy
@@ -56,3 +60,12 @@ conversion again in the faults check. Three things made those long:
   then differed by over 20 %), reltol 3e-4 (other decisions in the supply run), gear integration
   (slower), gminsteps=10 in the readout sweep (11 of 30 points fell into the zero-current state and
   were taken again from a wake-up, and one landed 0.1 mV off in dVbe).
+## Result
+
+`.ci/run` on a clean clone of commit 56b6ab8 on the same machine, 12:54 to 14:11 UTC: exit code 0 after
+77 minutes, spec check 3,716 s, faults check 870 s. The 72 accuracy runs took 27 minutes (161 to 245 s
+a run, 187 s on average, eight at once), the transistor conversions 18.7 to 22.5 minutes. Every row gave
+the figure of the earlier run of 7c55f76 to the digits that the README shows, but accuracy_untrimmed
+(0.70 to 3.90 C, against 0.71 to 3.89 C); the three conversions counted the same codes (56, 43 and 70
+of 128) with the same density errors to four digits, and the agreement bench again counted 56 on both
+sides. CI's limit leaves 43 minutes on this machine; the plan's aim of 30 minutes is not met.
