@@ -81,7 +81,7 @@ the case now, and which part of that coverage is not built yet.
        accuracy``, at the production trim script, the Miller cap at ptat_loop_pm, the pair's
        drains at the core's LVS and the early done at logic_bench. CI's run of commit 56b6ab8
        caught all five; the faults check took 870 s, mostly the typical conversion. On that
-       machine the tree before 56b6ab8 passed CI's limit of 7,200 s, and the accuracy run and
+       machine the tree before 56b6ab8 ran past CI's limit of 7,200 s, and the accuracy run and
        the conversion were made cheaper; CI then took 77 minutes (doc/notes/ci_time_limit.md).
    * - R7
      - done stayed high for two or three edges after start, and a short start pulse could miss

@@ -36,10 +36,10 @@ The figures below come from CI's run of `.ci/run` on a clean clone of commit 56b
 minutes (`signoff run` on signoff/tdt_core.toml and signoff/tokdietherm.toml, then `make test`, 182
 passed). The last lines were `SIGNOFF PASS tdt_core` and `SIGNOFF OPEN tokdietherm`: the one row that
 fails, supply_shift, is listed in signoff/pending. Nothing of tokdietherm is signed off. The commits
-after 56b6ab8 change documentation and plots only.
+after 56b6ab8 change documentation, comments and plots only.
 
 The same design had passed CI in 59 minutes on a faster machine (commit 7c55f76, 2026-12-26 00:06
-UTC). On a machine of this speed that tree's CI passed the 7,200 s that CI allows, because its
+UTC). On a machine of this speed that tree's CI ran past the 7,200 s that CI allows, because its
 accuracy runs, its transistor conversions and the faults check's conversion each took two to three
 times as long (doc/notes/ci_time_limit.md). Commit f1c5e53 and the two after it made the accuracy run
 and the conversion cheaper without changing the circuits: the accuracy bench now sweeps the readout
@@ -154,8 +154,8 @@ the plan's aim of 40 s); the typical transistor conversion took 22.5 minutes bes
 runs, and the ss_cold and ff_hot conversions 20.5 and 18.7 minutes after them; the agreement bench
 took 21 minutes (its transistor conversion 18.5 minutes, the model with its block runs 2.5 minutes);
 the logic bench 100 s, the flow about 100 s, the reset test under a second. The faults check's 870 s
-are mostly one more typical conversion, for the alpha slip. The whole of CI took 77 minutes, against the plan's aim of 30 minutes
-and CI's limit of 120.
+are mostly one more typical conversion, for the alpha slip. The whole of CI took 77 minutes, against
+the plan's aim of 30 minutes and CI's limit of 120 minutes.
 
 ## Reading and trim
 

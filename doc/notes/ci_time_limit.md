@@ -1,4 +1,4 @@
-# CI passed its 7,200 s limit
+# CI ran past its 7,200 s limit
 
 ## What failed
 
