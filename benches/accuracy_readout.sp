@@ -15,7 +15,8 @@ vvg vg 0 {vdd/3} $ the integrator's common mode, which its feedback switch holds
 * reltol 1e-4, as in the packet deck: at the default 1e-3 an operating point may stop 0.2 mV short on one
 * emitter, and ss_cold sample 15 started its packet run at -40 C from a dVbe 0.22 mV off the readout sweep.
 * Every point of the temperature sweep fell back from Newton to gmin stepping, so noopiter starts there. At tt
-* the sweep took 103 s on the whole channel, 66 s on this circuit, 38 s with noopiter and 26 s with KLU too.
+* the sweep took 103 s on the whole channel, 66 s on this circuit, 38 s with noopiter, and the whole deck 26 s
+* with noopiter, reltol 1e-4 and KLU.
 .option reltol=1e-4 klu noopiter
 
 .control
