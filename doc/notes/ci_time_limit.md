@@ -45,7 +45,9 @@ conversion again in the faults check. Three things made those long:
   sample 3 and 3.8e-4 below it at ff_hot sample 1 (about 0.01, 0.01 and 0.07 C of reading). The
   integrator's block run starts its operating point with gmin stepping too (40 s to 34 s). An accuracy
   run at tt took 199 s with three other simulations beside it, against 277 s alone before, and gave
-  error_trimmed_c 0.656 C instead of 0.663 C.
+  error_trimmed_c 0.656 C instead of 0.663 C. The reading constants in trim/reading.toml were not fitted
+  again: `accuracy.py --fit` on that run's tables gives the same slope, an offset 0.005 C lower and a
+  trim reading of 29.710 C against 29.703 C, which is below what the rows resolve.
 - The conversion deck keeps reltol 1e-4, sets xtrtol to 7 so that it truncates as the supply bench
   does, lets the quiet parts take steps of up to 10 ns, and uses KLU. On the 40 us stretch at tt the
   time points went from 37,553 to 23,031 with the 10 ns step and KLU, and to 13,185 with xtrtol 7 as
