@@ -6,10 +6,9 @@ The landing run of commit 0e9dd3e did not finish within the 7,200 s that CI allo
 of the same tree on a machine of the same speed had shown the order of the work: signoff runs the
 benches in the order of the specification's rows, so the 72 accuracy runs came first and took 58
 minutes (393 s a run on average, eight at once), the supply runs took the workers for the next 12, and
-only then did the transistor conversions start; the typical one had run 40 minutes when that session
-closed. A typical conversion alone on this session's machine, with other runs beside it, took 45
-minutes. The faults
-check reruns the typical conversion for the alpha slip after the spec check, which adds one more.
+only then did the transistor conversions start; the typical one had run 40 minutes when that run was stopped.
+A typical conversion alone on an 8-core machine of that speed, with other runs beside it, took 45
+minutes. The faults check reruns the typical conversion for the alpha slip after the spec check, which adds one more.
 
 ## Cause
 
@@ -70,4 +69,4 @@ a run, 187 s on average, eight at once), the transistor conversions 18.7 to 22.5
 the figure of the earlier run of 7c55f76 to the digits that the README shows, but accuracy_untrimmed
 (0.70 to 3.90 C, against 0.71 to 3.89 C); the three conversions counted the same codes (56, 43 and 70
 of 128) with the same density errors to four digits, and the agreement bench again counted 56 on both
-sides. CI's limit leaves 43 minutes on this machine; the plan's aim of 30 minutes is not met.
+sides. CI's limit leaves 43 minutes on a machine of that speed; the plan's aim of 30 minutes is not met.

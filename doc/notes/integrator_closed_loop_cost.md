@@ -33,7 +33,7 @@ in ERROR after 8,036 s.
 
 Mostly the machine. The next CI run, on the tree without this change (9ef9ed8), took 361 to 452 s
 (390 s on average) for each of its first 32 accuracy runs, against 103 to 177 s for the same tree in an
-earlier session's CI. The change itself made the accuracy runs about 1.3 times slower in CI: the closed
+earlier CI run on a faster 8-core machine. The change itself made the accuracy runs about 1.3 times slower in CI: the closed
 loop needs four cycles at each temperature instead of three, and the packet runs need trtol=1, because at
 ngspice's default of 7 one step 4.8 ns after a strobe flipped the regenerated StrongARM and its SR latch
 at ff_hot sample 11 and 105 C (bs fell to 0 with vint 172 mV above vth). On one thread the typical

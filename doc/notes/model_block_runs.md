@@ -45,7 +45,7 @@ only scales vint, and the reset level and comparator offset only move the start 
 - At ngspice's default trtol of 7 the residue scattered by 0.2 mV between runs whose emitter levels
   differed by a rounding of 0.5 uV. With trtol 1 it agreed with reltol 1e-5 within 3 uV, and a 2 ns
   maximum step with a 10 ns one within 6 uV, in about the run time of the default.
-- The two runs take 16 to 20 s on one thread of this machine while it was loaded, about a seventh of an
+- The two runs take 16 to 20 s on one thread of an 8-core machine while it was loaded, about a seventh of an
   accuracy sample. The integrator run is 13 to 15 s of it, about 3 s for each microsecond of the phases.
 
 ## Open points
