@@ -1,11 +1,11 @@
-* tdt_integrator with the comparator as its load, packets from a stand-in front end
+* tdt_integrator with the comparator as its load, differential packets from a stand-in front end
 
 .include ../spice/tdt_integrator.spice
 
 .param cvw=11 cvl=11         $ Cv 0.25 pF
 .param acvw=35.2 acvl=35.2   $ alpha*Cv 2.5 pF
 .param trw=7.2 trl=7.2       $ unselected trim, 15 x 7.2 fF
-.param cintw=22.2 cintl=22.2 $ Cint inside tdt_integrator
+.param cintw=27.2 cintl=27.2 $ Cint inside tdt_integrator
 .param dwc={sw_cap_mim_dw*1e6}
 
 vdd vdd 0 {vdd}
@@ -36,7 +36,8 @@ vp2 p2raw 0 pulse(0 {vdd} 515n 1n 1n 524n 1000n)
 vp2e p2eraw 0 pulse(0 {vdd} 515n 1n 1n 519n 1000n)
 vstb sraw 0 pulse(0 {vdd} 990n 1n 1n 9n 1000n)
 vrst rraw 0 pwl(0 {vdd} 3500n {vdd} 3501n 0)
-* Packets alpha*Cv, alpha*Cv, Cv, Cv, Cv, alpha*Cv, Cv, alpha*Cv, alpha*Cv take vint from vcm - 0.24 V to vcm + 0.27 V.
+* Packets alpha*Cv, alpha*Cv, Cv, Cv, Cv, alpha*Cv, Cv, alpha*Cv, alpha*Cv take vintp from vcm - 0.24 V to vcm + 0.27 V,
+* and vintn the other way.
 vsel selraw 0 pwl(0 0 5280n 0 5281n {vdd} 8280n {vdd} 8281n 0 9280n 0 9281n {vdd} 10280n {vdd} 10281n 0)
 xbp1 p1raw 0 0 vdd vdd phi1 sky130_fd_sc_hd__buf_2
 xbp1e p1eraw 0 0 vdd vdd phi1e sky130_fd_sc_hd__buf_2
@@ -51,7 +52,8 @@ xbrst rraw 0 0 vdd vdd rst_int sky130_fd_sc_hd__buf_2
 xbsel selraw 0 0 vdd vdd sel sky130_fd_sc_hd__buf_1
 
 * FRONT-END STAND-IN
-* Fixed emitter levels behind the emitter resistance replace the readout pair (Vbe 0.65 V, dVbe 54 mV).
+* Fixed emitter levels behind the emitter resistance replace the readout pair (Vbe 0.65 V, dVbe 54 mV). The P
+* half runs Cv from vss to e1 and alpha*Cv from e1 to e8, the N half the opposite sequence.
 ve1 e1src 0 0.65
 re1 e1src e1 6.5k
 ve8 e8src 0 0.596
@@ -61,24 +63,46 @@ xgcv phi2 sel 0 0 vdd vdd gcv sky130_fd_sc_hd__and2_1
 xgacv phi2 selb 0 0 vdd vdd gacv sky130_fd_sc_hd__and2_1
 xigcv gcv 0 0 vdd vdd gcvb sky130_fd_sc_hd__inv_1
 xigacv gacv 0 0 vdd vdd gacvb sky130_fd_sc_hd__inv_1
-xcv vg bcv sky130_fd_pr__cap_mim_m3_1 w={cvw} l={cvl}
-xacv vg bacv sky130_fd_pr__cap_mim_m3_1 w={acvw} l={acvl}
-xtrim vg e1 sky130_fd_pr__cap_mim_m3_1 w={trw} l={trl}
-xcvgnd bcv phi1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcve1n bcv gcv e1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcve1p bcv gcvb e1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xacve1n bacv phi1 e1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xacve1p bacv phi1b e1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xacve8n bacv gacv e8 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xacve8p bacv gacvb e8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-cwvg vg 0 30f $ wire estimate, front end to integrator
+
+* The cap that is not selected holds its phase-1 level through phi2, as in tdt_frontend. A floating one would
+* take its capacitance off the summing node and make the packet's kick on it several times larger.
+xhcv phi1 selb 0 0 vdd vdd hcv sky130_fd_sc_hd__or2_1
+xhacv phi1 sel 0 0 vdd vdd hacv sky130_fd_sc_hd__or2_1
+xihcv hcv 0 0 vdd vdd hcvb sky130_fd_sc_hd__inv_1
+xihacv hacv 0 0 vdd vdd hacvb sky130_fd_sc_hd__inv_1
+
+* P half
+xcvp vgp bcvp sky130_fd_pr__cap_mim_m3_1 w={cvw} l={cvl}
+xacvp vgp bacvp sky130_fd_pr__cap_mim_m3_1 w={acvw} l={acvl}
+xtrimp vgp e1 sky130_fd_pr__cap_mim_m3_1 w={trw} l={trl}
+xcvgndp bcvp hcv 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcve1np bcvp gcv e1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcve1pp bcvp gcvb e1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xacve1np bacvp hacv e1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacve1pp bacvp hacvb e1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xacve8np bacvp gacv e8 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacve8pp bacvp gacvb e8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cwvgp vgp 0 30f $ wire estimate, front end to integrator
+
+* N half
+xcvn vgn bcvn sky130_fd_pr__cap_mim_m3_1 w={cvw} l={cvl}
+xacvn vgn bacvn sky130_fd_pr__cap_mim_m3_1 w={acvw} l={acvl}
+xtrimn vgn e1 sky130_fd_pr__cap_mim_m3_1 w={trw} l={trl}
+xcvgndn bcvn gcv 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcve1nn bcvn hcv e1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcve1pn bcvn hcvb e1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xacve1nn bacvn gacv e1 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacve1pn bacvn gacvb e1 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xacve8nn bacvn hacv e8 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xacve8pn bacvn hacvb e8 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+cwvgn vgn 0 30f $ wire estimate, front end to integrator
 
 * DEVICES UNDER TEST
-xint vdda 0 en iota vg vint vint vcm vth phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
-xcmp vddc 0 en strobe vint vth rst_int bs tdt_comparator
+xint vdda 0 en iota vgp vgn vintp vintn vintp vintn vcm cmfb cmfb phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
+xcmp vddc 0 en strobe vintp vintn rst_int bs tdt_comparator
 cbs bs 0 10f $ select latch and logic input
 
-.save v(vint) v(vcm) v(bcv) v(bacv) v(bs) i(vdda) i(vddc) v(cvratio) v(acvratio)
+.save v(vintp) v(vintn) v(vcm) v(bcvp) v(bacvp) v(bcvn) v(bacvn) v(bs) i(vdda) i(vddc) v(cvratio) v(acvratio)
 
 * The StrongARM and SR latches are bistable: at the default reltol of 1e-3 a long time step let Newton land in
 * the other state, and the comparator's decision came out wrong for inputs up to 180 mV. 1e-4 keeps every decision.
@@ -90,7 +114,9 @@ run
 
 * SAMPLE AT THE END OF EACH PHASE
 * Three reset cycles let vcm recover from the start of the phases. Packet k is integrated in phi2 from 3515 ns + k us.
-linearize v(vint) v(bcv) v(bacv) i(vdda) i(vddc) v(cvratio) v(acvratio)
+* Steps and plate moves are differential, P side less N side; the swing is each output's against vcm.
+linearize v(vintp) v(vintn) v(vcm) v(bcvp) v(bacvp) v(bcvn) v(bacvn) i(vdda) i(vddc) v(cvratio) v(acvratio)
+let vdiff=v(vintp)-v(vintn)
 let rcv=v(cvratio)[0]
 let racv=v(acvratio)[0]
 let npk=9
@@ -101,26 +127,32 @@ let vset=vector(npk+1)
 let vpre=vector(npk+1)
 let dcv=vector(npk+1)
 let dacv=vector(npk+1)
-let vref[0]=v(vint)[floor(3495e-9/tstep)]
+let swlow=vector(npk+1)
+let swhigh=vector(npk+1)
+let vref[0]=vdiff[floor(3495e-9/tstep)]
 let k=0
 while k < npk
   let iend=floor((4030e-9+k*1e-6)/tstep)
   let iph1=floor((3495e-9+k*1e-6)/tstep)
   let iset=floor((3915e-9+k*1e-6)/tstep)
   let ipre=floor((3985e-9+k*1e-6)/tstep)
-  let vend[k]=v(vint)[iend]
-  let vset[k]=v(vint)[iset]
-  let vpre[k]=v(vint)[ipre]
-  let dcv[k]=v(bcv)[iend]-v(bcv)[iph1]
-  let dacv[k]=v(bacv)[iend]-v(bacv)[iph1]
+  let vend[k]=vdiff[iend]
+  let vset[k]=vdiff[iset]
+  let vpre[k]=vdiff[ipre]
+  let dcv[k]=v(bcvp)[iend]-v(bcvp)[iph1]-v(bcvn)[iend]+v(bcvn)[iph1]
+  let dacv[k]=v(bacvp)[iend]-v(bacvp)[iph1]-v(bacvn)[iend]+v(bacvn)[iph1]
+  let swp=v(vintp)[iend]-v(vcm)[iend]
+  let swn=v(vintn)[iend]-v(vcm)[iend]
+  let swlow[k]=min(swp,swn)
+  let swhigh[k]=max(swp,swn)
   let vref[k+1]=vend[k]
   let k=k+1
 end
 
 * STEP AGAINST C*DV/CINT
-* The settling error compares vint 400 ns into phi2 with its value 5 ns before the strobe. It includes the
-* 6.5 kOhm emitter resistance in series with alpha*Cv, so it is not the OTA alone. What the strobe's kick
-* leaves on vint when phi2e opens, 30 ns after the strobe falls, is kick_residue_mv.
+* The settling error compares vintp - vintn 400 ns into phi2 with its value 5 ns before the strobe. It includes
+* the 6.5 kOhm emitter resistance in series with alpha*Cv, so it is not the OTA alone. What the strobe's kick
+* leaves on vintp - vintn when phi2e opens, 30 ns after the strobe falls, is kick_residue_mv.
 let ncv=0
 let nacv=0
 let scv=0
@@ -166,14 +198,19 @@ let gain_error_pct=100*((step_cv_mv-step_acv_mv)/(ideal_cv_mv-ideal_acv_mv)-1)
 let offset_mv=step_cv_mv-(1+gain_error_pct/100)*ideal_cv_mv
 let settle_error_ppm=1e6*setmax
 let kick_residue_mv=1000*kickmax
-let vint_low_mv=1000*(vecmin(vend[0,npk-1])-vref[0])
-let vint_high_mv=1000*(vecmax(vend[0,npk-1])-vref[0])
+let vint_low_mv=1000*vecmin(swlow[0,npk-1])
+let vint_high_mv=1000*vecmax(swhigh[0,npk-1])
+
+* LOWEST OUTPUT, SLEWING INCLUDED
+let i1=floor(3495e-9/tstep)
+let i2=floor(12e-6/tstep)
+let vout_min_mv=1000*min(vecmin(v(vintp)[i1,i2]),vecmin(v(vintn)[i1,i2]))
 
 * SUPPLY CURRENT OVER THE PACKETS
 let i1=floor(4e-6/tstep)
-let i2=floor(12e-6/tstep)
 let idd_ua=-1e6*mean(i(vdda)[i1,i2])
 let idd_cmp_ua=-1e6*mean(i(vddc)[i1,i2])
-print step_cv_mv ideal_cv_mv step_acv_mv ideal_acv_mv gain_error_pct offset_mv step_error_mv settle_error_ppm kick_residue_mv vint_low_mv vint_high_mv idd_ua idd_cmp_ua
+print step_cv_mv ideal_cv_mv step_acv_mv ideal_acv_mv gain_error_pct offset_mv step_error_mv settle_error_ppm kick_residue_mv
+print vint_low_mv vint_high_mv vout_min_mv idd_ua idd_cmp_ua
 .endc
 .end

@@ -1,20 +1,24 @@
-.subckt tdt_ota vdd vss en ibias inp inn out
+.subckt tdt_ota vdd vss en ibias inp inn outp outn vcm cmfb_out cmfb_in
 
 * POWER-DOWN
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static inverter, minimum size
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffref ibias enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ clamps only, no current to carry
 xoffbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoffout out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffcmo cmfb_out enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffcmi cmfb_in enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffbs vbsink enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffoutp outp enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xoffoutn outn enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xofftail vbtail en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xoffbp vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xoffmir vmir en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * BIAS
 * Unit devices are nfet 4/2 and pfet 4/2 at 1 uA, so every mirror ratio is a finger count.
 xref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ 2 uA reference diode, two units
 xbtn vbtail ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ 2 uA into the tail diode
-xbtp vbtail vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ tail reference, two units
+xbtp vbtail_s vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ tail reference, two units
+xbtc vbtail vbp vbtail_s vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ density of the output cascodes
 xbpn vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ 1 uA for vbp
 xbpd vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ weak diode leaves 0.3 V on the top sources
 xbnp vbn vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ 1 uA for vbn
@@ -31,22 +35,49 @@ xinn dinr inn tail tail sky130_fd_pr__pfet_01v8 w=80 l=0.25 nf=8 ad=23.2 as=23.2
 xcinp foldl vss dinl dinl sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ small, keeps the folding nodes light
 xcinn foldr vss dinr dinr sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
 
-* FOLDING SINKS AND NMOS CASCODES
-xsinkl foldl ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=54.96 ps=54.96 $ 12 units, 4 uA left for each cascode
-xsinkr foldr ibias vss vss sky130_fd_pr__nfet_01v8 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=54.96 ps=54.96
-xcasnl vmir vbn foldl vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58 $ short for the folding pole, hold phase margin
-xcasnr out vbn foldr vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=8.58 ps=8.58
+* FOLDING SINKS
+* Each side sinks the whole tail, so an output slews alike in both directions. Three quarters is fixed and the
+* rest follows the common-mode feedback. Both references see the folding nodes' Vds through a cascode like the
+* output cascodes, or the sinks would run 6 % short of their ratio and move the output common mode by 30 mV.
+xbsp vbsink_p vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ 2 uA, two fingers like every mirror device
+xbspc vbsink vbp vbsink_p vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xbscas vbsink vbn vbsink_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the output cascodes
+xbsd vbsink_s vbsink vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xsinkl foldl vbsink vss vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=12 ad=27.84 as=27.84 pd=102.96 ps=102.96 $ 12 units of 8/4
+xsinkr foldr vbsink vss vss sky130_fd_pr__nfet_01v8 w=96 l=4 nf=12 ad=27.84 as=27.84 pd=102.96 ps=102.96
+xcsinkl foldl cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32 $ twice the feedback diode
+xcsinkr foldr cmfb_in vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
 
-* PMOS CASCODE MIRROR
-xtopl topl vmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58 $ small gates for the mirror pole
-xtopr topr vmir vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-xcaspl vmir vbp topl vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ output resistance well above the NMOS side
-xcaspr out vbp topr vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+* NMOS CASCODES
+xcasnl outn vbn foldl vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=18.32 ps=18.32 $ short for the folding pole
+xcasnr outp vbn foldr vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=2 ad=4.64 as=4.64 pd=18.32 ps=18.32
+
+* PMOS CASCODED SOURCES
+xtopl topl vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64 $ 8 units, half the tail
+xtopr topr vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64
+xcaspl outn vbp topl vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
+xcaspr outp vbp topr vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
+
+* COMMON-MODE FEEDBACK
+* Two pairs compare each output with vcm. The vcm halves share one diode, whose current sets the controlled sinks,
+* so a common mode above vcm raises the sink current. The pairs' odd transfer cancels for a differential swing.
+* lvt devices on their own wells, because pfet_01v8 at vcm leaves its tail no Vsd at ss_cold.
+xcmtp cmtp_s vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ 2 uA a pair
+xcmtn cmtn_s vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xcmcp cmtp vbp cmtp_s vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xcmcn cmtn vbp cmtn_s vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
+xcmsp cmsense outp cmtp cmtp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=18.32 ps=18.32
+xcmrp cmfb_out vcm cmtp cmtp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=18.32 ps=18.32
+xcmsn cmsense outn cmtn cmtn sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=18.32 ps=18.32
+xcmrn cmfb_out vcm cmtn cmtn sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=18.32 ps=18.32
+xcmds cmsense cmsense vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xcmcas cmfb_out vbn cmfb_s vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the output cascodes
+xcmdr cmfb_s cmfb_out vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ short, for the pole of the feedback path
 
 * WIRE LOADS
 cwtail tail vss 5f $ wire estimate
 cwfoldl foldl vss 5f $ wire estimate
 cwfoldr foldr vss 5f $ wire estimate
-cwvmir vmir vss 5f $ wire estimate
+cwcmfb cmfb_out vss 5f $ wire estimate
 
 .ends tdt_ota
