@@ -78,6 +78,11 @@ plots:
 	$(PYTHON) doc/plot_figures.py wakeup $(SPEC)/wakeup/tt doc/wakeup.png
 	$(PYTHON) doc/plot_figures.py ptat_loop $(SPEC)/ptat_loop/tt doc/ptat_loop.png
 
+# Supply bench at ss_cold and ff_hot, -40 C, over 8 fixed-seed mismatch samples each, two runs at a time
+.PHONY: supply-mismatch
+supply-mismatch: gds
+	signoff sim mismatch/tokdietherm_supply_mismatch.toml supply -j 2 --out build/supply_mismatch
+
 # Typical conversion of the whole channel on transistors
 conversion: rtl
 	signoff sim $(CONFIG) conversion --corner tt

@@ -33,7 +33,8 @@ iinjc1 0 cmo1 dc 0 ac 0
 * The front end's phi1 pin clocks only the select latch, and the plate switches take phase 1 from phi1b. Both
 * are held high, so the latch is transparent and bs = 0 puts alpha*Cv on its phase-2 level in both halves without
 * a stored state that the operating point could pick. The inductors give the summing nodes a DC path only,
-* because nothing else sets them in this configuration.
+* because nothing else sets them in this configuration. At 1 TH they resonate with the caps below 0.2 Hz, under
+* the sweep; 1 GH put that resonance at a few Hz, where it made a false unity crossing.
 xcore2 vdd vdd 0 en pg2 pg2 pg2 e1_2 e8_2 ib2c tdt_core
 vib2 ib2c ib2 0
 cwe1_2 e1_2 0 15f
@@ -50,8 +51,8 @@ iinjp2 0 outp2 dc 0 ac 0
 iinjn2 0 outn2 dc 0 ac 0 180
 vprbc2 cmo2 cmi2 dc 0 ac 0
 iinjc2 0 cmo2 dc 0 ac 0
-ldcp2 vintp2 vgp2 1g
-ldcn2 vintn2 vgn2 1g
+ldcp2 vintp2 vgp2 1t
+ldcn2 vintn2 vgn2 1t
 
 * WAKE-UP IN THE IDLE STATE
 * en rises at 1 us with the clock and run low, so tdt_phases holds phi1 and phi1e closed, as between conversions.
@@ -141,17 +142,17 @@ let phcm1=180*cph(tcm1)/pi
 let phcm2=180*cph(tcm2)/pi
 
 * GAIN, CROSSOVERS AND MARGINS
-* Each margin is taken against the loop's own phase at 1 Hz, so a phase that cph wrapped by 360 degrees does not
-* move it.
+* Each crossover is the last fall through 0 dB. Each margin is taken against the loop's own phase at 1 Hz, so a
+* phase that cph wrapped by 360 degrees does not move it.
 meas ac gain_db find magdm1 at=1
 meas ac cm_gain_db find magcm1 at=1
-meas ac ugf_phi1_hz when magdm1=0
+meas ac ugf_phi1_hz when magdm1=0 fall=last
 meas ac phx_dm1 find phdm1 at=ugf_phi1_hz
-meas ac beta_ugb_hz when magdm2=0
+meas ac beta_ugb_hz when magdm2=0 fall=last
 meas ac phx_dm2 find phdm2 at=beta_ugb_hz
-meas ac cm_ugf_phi1_hz when magcm1=0
+meas ac cm_ugf_phi1_hz when magcm1=0 fall=last
 meas ac phx_cm1 find phcm1 at=cm_ugf_phi1_hz
-meas ac cm_ugf_phi2_hz when magcm2=0
+meas ac cm_ugf_phi2_hz when magcm2=0 fall=last
 meas ac phx_cm2 find phcm2 at=cm_ugf_phi2_hz
 let pm_phi1_deg=180+phx_dm1-360*floor((phdm1[0]+180)/360)
 let pm_phi2_deg=180+phx_dm2-360*floor((phdm2[0]+180)/360)
@@ -169,7 +170,7 @@ print gain_db cm_gain_db ugf_phi1_hz beta_ugb_hz cm_ugf_phi1_hz cm_ugf_phi2_hz
 print pm_phi1_deg pm_phi2_deg pm_cm_phi1_deg pm_cm_phi2_deg phase_margin_deg
 
 * OUTPUT COMMON MODE 16 US AFTER EN RISES
-* The 1 GH inductors would stall the time step at the first edge, and the phi2e copy has no part in this run.
+* The 1 TH inductors would stall the time step at the first edge, and the phi2e copy has no part in this run.
 alter ldcp2 = 1u
 alter ldcn2 = 1u
 save v(vintp3) v(vintn3) v(vcm3)

@@ -1,8 +1,8 @@
 tokdietherm supply sensitivity: core, front end, integrator and comparator in their own loop, at 1.62 V and 1.98 V
 
-* The comparator selects the packets as in a conversion, so vint stays near the threshold at every temperature
-* and supply. The density is taken from the sizes of the two kinds of step, which resolves far finer than a count
-* of decisions over the same few cycles.
+* The comparator selects the packets as in a conversion, so vintp - vintn stays near zero at every temperature
+* and supply. The density is taken from the sizes of the two kinds of differential step, which resolves far finer
+* than a count of decisions over the same few cycles.
 
 .include ../spice/tdt_integrator.spice
 
@@ -31,16 +31,17 @@ xbt1 low_src 0 0 vdda vdda trim1 sky130_fd_sc_hd__buf_1
 xbt0 low_src 0 0 vdda vdda trim0 sky130_fd_sc_hd__buf_1
 
 * CHANNEL
-xcore vdda vdda 0 en pgate pgate pgate iro1 iro8 iota tdt_core
-xfe vdda 0 iro1 iro8 trim0 trim1 trim2 trim3 trim4 bs phi1 phi1b phi2 phi2b vg tdt_frontend
-xint vdda 0 en iota vg vint vint vcm vth phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
+xcore vdda vdda 0 en pgate pgate pgate iro1_core iro8 iota tdt_core
+viro1 iro1_core iro1 0 $ ammeter for the readout current
+xfe vdda 0 iro1 iro8 trim0 trim1 trim2 trim3 trim4 bs phi1 phi1b phi2 phi2b vgp vgn tdt_frontend
+xint vdda 0 en iota vgp vgn vintp vintn vintp vintn vcm cmfb cmfb phi1e phi1eb phi2e phi2eb rst_int tdt_integrator
 xph vdda 0 en clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe tdt_phases
 
 * COMPARATOR, CLOSING THE LOOP
-xcmp vdda 0 en strobe vint vth rst_int bs tdt_comparator
+xcmp vdda 0 en strobe vintp vintn rst_int bs tdt_comparator
 cwbs bs 0 5f $ wire estimate
 
-.save v(phi2) v(vint)
+.save v(phi2) v(vintp) v(vintn) i(viro1)
 * The StrongARM and SR latches are bistable: at the default reltol of 1e-3 a long time step let Newton land in
 * the other state, and the comparator's decision came out wrong for inputs up to 180 mV. 1e-4 keeps every decision.
 .option reltol=1e-4
@@ -53,11 +54,11 @@ set wr_precision = 9
 alterparam vsupply = 1.62
 reset
 run
-wrdata supply_low.txt v(phi2) v(vint)
+wrdata supply_low.txt v(phi2) v(vintp) v(vintn) i(viro1)
 alterparam vsupply = 1.98
 reset
 run
-wrdata supply_high.txt v(phi2) v(vint)
+wrdata supply_high.txt v(phi2) v(vintp) v(vintn) i(viro1)
 .endc
 
 .end

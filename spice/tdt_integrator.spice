@@ -19,8 +19,13 @@ xfb1pp vintp phi1eb vgp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 * integrating feedback in phi2e
 xfb2np ncip phi2e vintp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfb2pp ncip phi2eb vintp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ carries the upper swing where the nfet fades
-xcintp vgp ncip sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ Cint 1.5 pF
-xcsump vgp vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcintp vgp ncip sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ Cint 1.5 pF, a Cv step at -40 C is 0.14 V a side
+
+* Summing-node load. A Cv plate that switches kicks the summing node at once, while alpha*Cv still sits behind the
+* emitter resistance, and the output follows the node through Cint. With 1 pF here the kick is about 0.1 V at
+* ss_cold and each output stays above 0.29 V. The node ends both phases at the same voltage, so the cap moves no
+* charge onto Cint.
+xcsump vgp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * half-size dummies on the side that each switch leaves floating
 xdfb1np vgp phi1eb vgp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -38,7 +43,7 @@ xfb1pn vintn phi1eb vgn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0
 xfb2nn ncin phi2e vintn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfb2pn ncin phi2eb vintn vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcintn vgn ncin sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xcsumn vgn vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18
+xcsumn vgn vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xdfb1nn vgn phi1eb vgn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdfb1pn vgn phi1e vgn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xdfb2nn ncin phi2eb ncin vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
