@@ -22,9 +22,9 @@ xfb2pp ncip phi2eb vintp vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=
 xcintp vgp ncip sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2 $ Cint 1.5 pF, a Cv step at -40 C is 0.14 V a side
 
 * Summing-node load. A Cv plate that switches kicks the summing node at once, while alpha*Cv still sits behind the
-* emitter resistance, and the output follows the node through Cint. With 1 pF here the kick is about 0.1 V at
-* ss_cold and each output stays above 0.29 V. The node ends both phases at the same voltage, so the cap moves no
-* charge onto Cint.
+* emitter resistance, and the output follows the node through Cint. With 1 pF here each output stays above
+* 0.33 V at ss_cold and -40 C in the supply bench. The node ends both phases at the same voltage, so the cap moves
+* no charge onto Cint.
 xcsump vgp vss sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * half-size dummies on the side that each switch leaves floating

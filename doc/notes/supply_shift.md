@@ -41,3 +41,12 @@ The phi2e hold after the strobe was lengthened from 34 to 41 ns at ss_cold for t
 strobe_hold_low_res.md). That was not an attempt on this row, but it lowered the shift to 0.03 to
 0.40 C over the nine cases (0.33, 0.38 and 0.40 C at -40 C for tt, ss_cold and ff_hot), which is now the
 best figure. It points at the strobe's kick as the larger of the two terms.
+
+## Fully differential readout
+
+The readout was then made fully differential (tdt_frontend in two mirrored halves, tdt_ota with
+continuous-time common-mode feedback, CDS on each side of tdt_integrator, the comparator on vintp
+against vintn). Both terms above now arrive as common mode. The supply bench, with the density
+taken from the steps of vintp - vintn and its numerical settings unchanged, gave 0.0001 to 0.073 C
+over the nine cases on the extracted core (worst at ss_cold and -40 C), and QR1's bias current
+changed by 0.03 to 0.08 % from 1.62 to 1.98 V.

@@ -17,3 +17,8 @@ differed between the end of phi1e, where the caps store the offset, and the end 
 The comparator takes its threshold vth from a divider of its own in tdt_integrator (six 160 kOhm
 segments and 0.5 pF, about 1.9 uA more). A kick now moves only the comparator's threshold by a few
 mV, which the loop absorbs. The shift at tt and 30 C fell to 0.04 C in the bench with bs forced.
+
+## Later
+
+With the fully differential readout the comparator compares vintp with vintn, its kick reaches both
+inputs alike, and the vth divider is gone. vcm now feeds only the common-mode feedback of tdt_ota.
