@@ -55,6 +55,7 @@ xa vdda 0 en clk run rst_int trim0 trim1 trim2 trim3 trim4 bs tdt_analog
 
 .save v(run) v(done) v(xa.phi1) v(xa.phi2) v(xa.xfe.sel) v(xa.iro1) v(xa.iro8)
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdda)
++ v(xa.vintp) v(xa.vintn) v(xa.strobe) v(bs) v(rst_int)
 
 * The StrongARM and SR latches are bistable: at the default reltol of 1e-3 a long time step let Newton land in
 * the other state, and the comparator's decision came out wrong for inputs up to 180 mV. 1e-4 keeps every decision.
@@ -72,7 +73,7 @@ run
 set wr_singlescale
 set wr_vecnames
 set wr_precision = 9
-wrdata conversion.txt v(run) v(done) v(xa.phi1) v(xa.phi2) v(xa.xfe.sel) v(xa.iro1) v(xa.iro8) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdda)
+wrdata conversion.txt v(run) v(done) v(xa.phi1) v(xa.phi2) v(xa.xfe.sel) v(xa.iro1) v(xa.iro8) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdda) v(xa.vintp) v(xa.vintn) v(xa.strobe) v(bs) v(rst_int)
 .endc
 
 .end

@@ -9,10 +9,22 @@ import tomllib
 import numpy as np
 
 COLUMNS = ["run", "done", "phi1", "phi2", "sel", "e1", "e8",
-           "c9", "c8", "c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "idd"]
+           "c9", "c8", "c7", "c6", "c5", "c4", "c3", "c2", "c1", "c0", "idd",
+           "vintp", "vintn", "strobe", "bs", "rst_int"]
 
 
 SAMPLE_LEAD = 20e-9
+
+# The integrator's outputs are read 1 ns before the strobe crosses half supply, ahead of its kick, and bs
+# 200 ns after it, when the SR latch has long settled (a decision takes under 20 ns at ss_cold).
+STROBE_LEAD = 1e-9
+DECISION_DELAY = 200e-9
+
+# A decision is judged only where |vintp - vintn| at the strobe exceeds 5 mV. The conversion runs without
+# mismatch, where the comparator's offset is under 1 mV at every corner; the rest covers what the inputs move
+# between that instant and the latch's regeneration. A numerical flip of the latch, the failure this catches,
+# has been seen with inputs of 114 and 180 mV.
+DECISION_MARGIN_V = 5e-3
 
 # Reading T = A * density + B, fixed once from the typical model and kept in
 # trim/reading.toml, which the trim script and the datasheet share. B holds
@@ -114,6 +126,22 @@ def conversion_figures(waves, vdd, alpha, decisions):
 
     idd = mean_over(time, np.abs(waves["idd"]), start, stop)
 
+    # LOWEST INTEGRATOR OUTPUT
+    inside_run = (time >= start) & (time <= stop)
+    lowest = min(float(np.min(waves["vintp"][inside_run])), float(np.min(waves["vintn"][inside_run])))
+
+    # DECISIONS AGAINST THE INTEGRATOR'S SIGN
+    # bs = 1 must follow vintp > vintn. The reset cycle's strobe, with the SR latch held by rst_int, is left out.
+    strobes = edges(time, waves["strobe"], half, True)
+    strobes = strobes[(strobes > start) & (strobes < stop)]
+    strobes = strobes[np.interp(strobes, time, waves["rst_int"]) < half]
+    if len(strobes) != decisions:
+        raise FigureError(f"{len(strobes)} strobes outside the reset cycle, expected {decisions}")
+    difference = np.interp(strobes - STROBE_LEAD, time, waves["vintp"] - waves["vintn"])
+    decided = np.interp(strobes + DECISION_DELAY, time, waves["bs"]) > half
+    judged = np.abs(difference) > DECISION_MARGIN_V
+    wrong = judged & (decided != (difference > 0))
+
     return {
         "code": code,
         "density": density,
@@ -124,6 +152,9 @@ def conversion_figures(waves, vdd, alpha, decisions):
         "dvbe_mv": dvbe * 1e3,
         "select_changes_in_phi2": select_changes,
         "idd_active_ua": idd * 1e6,
+        "lowest_output_v": lowest,
+        "wrong_decisions": int(np.count_nonzero(wrong)),
+        "judged_decisions": int(np.count_nonzero(judged)),
     }
 
 
