@@ -47,6 +47,23 @@ best figure. It points at the strobe's kick as the larger of the two terms.
 The readout was then made fully differential (tdt_frontend in two mirrored halves, tdt_ota with
 continuous-time common-mode feedback, CDS on each side of tdt_integrator, the comparator on vintp
 against vintn). Both terms above now arrive as common mode. The supply bench, with the density
-taken from the steps of vintp - vintn and its numerical settings unchanged, gave 0.0001 to 0.073 C
+taken from the steps of vintp - vintn and its numerical settings unchanged, gave 0.00006 to 0.073 C
 over the nine cases on the extracted core (worst at ss_cold and -40 C), and QR1's bias current
 changed by 0.03 to 0.08 % from 1.62 to 1.98 V.
+
+With mismatch (`make supply-mismatch`, commit 53a02e7, 2026-12-26, on 8 cores shared with other
+runs, 39 minutes), eight fixed-seed samples at ss_cold and at ff_hot, both at -40 C, gave:
+
+| Sample | ss_cold shift_c (C) | ff_hot shift_c (C) |
+|---|---|---|
+| 1 | 0.024 | 0.003 |
+| 2 | 0.101 | 0.031 |
+| 3 | 0.028 | 0.061 |
+| 4 | 0.022 | 0.023 |
+| 5 | 0.009 | 0.012 |
+| 6 | 0.055 | 0.010 |
+| 7 | 0.092 | 0.016 |
+| 8 | 0.027 | 0.006 |
+
+The readout current changed by 0.035 to 0.081 % over the supply range in every sample, and the lowest
+output at 1.62 V was 0.308 V (ss_cold sample 5).
