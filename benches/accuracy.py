@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 import block_runs
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -28,12 +30,17 @@ UNTRIMMED = 16
 TRIM_TEMPERATURE_C = 30.0
 RANGE_C = (-40.0, 105.0)
 GRID_STEP_C = 0.25
+READOUT_SPACING_C = 14.5
 TOLERANCE_C = 0.01
 AC_FREQUENCY = 1e4
 AC_CURRENT = 1e-6
 MEASURED_CODES = (0, 1, 2, 4, 8, 16)
+PACKET_CYCLES = 6
+DECISION_MARGIN_V = 0.01
+COMMON_LIMIT_V = 0.05
+FIT_TOLERANCE_V = 50e-6
 
-FIELDS = {"readout": 4, "alphacap": 5, "cv": 1, "transient": 4, "packet": 7}
+FIELDS = {"readout": 4, "alphacap": 9, "cv": 2, "transient": 4, "cint": 2, "packet": 14}
 
 
 class AccuracyError(Exception):
@@ -48,8 +55,6 @@ def parse_spice(text):
         results = block_runs.parse_spice(text, tuple(FIELDS), FIELDS)
     except block_runs.BlockRunError as error:
         raise AccuracyError(str(error)) from None
-    if len(results["cv"]) != 1:
-        raise AccuracyError("ngspice printed Cv more than once")
     return results
 
 
@@ -78,8 +83,8 @@ def readout_table(rows):
     for celsius, vbe, dvbe in table:
         check_running(celsius, vbe, dvbe)
     for (low, vbe_low, _), (high, vbe_high, _) in zip(table, table[1:]):
-        if high - low > 5.0 + 1e-9:
-            raise AccuracyError(f"readout points {low:g} and {high:g} C are more than 5 C apart")
+        if high - low > READOUT_SPACING_C + 1e-9:
+            raise AccuracyError(f"readout points {low:g} and {high:g} C are more than {READOUT_SPACING_C:g} C apart")
         slope = (vbe_high - vbe_low) / (high - low)
         if not -3e-3 < slope < -1e-3:
             raise AccuracyError(f"core off near {high:g} C: Vbe moves {slope * 1e3:.2f} mV/C from {low:g} C")
@@ -95,80 +100,217 @@ def readout_at(table, celsius):
 
 
 # CAPACITANCES
-def alpha_capacitances(rows):
-    """alpha*Cv at every trim code, from the AC current that a driven QR1 emitter pushes through the top plates.
-
-    Code 0 and one code for each bit are measured, and each bit adds the difference of its own code from code 0.
-    The units of every bit are repeated 7.2 fF caps, so each bit must come out twice the one below it."""
-    measured = {}
+def couplings(row):
+    """Capacitances from each half's summing node to the QR1 and QR8 emitters, from one AC run that drives the
+    two emitters in quadrature: (P to QR1, P to QR8, N to QR1, N to QR8)."""
+    code, p_re, p_im, n_re, n_im, e1_re, e1_im, e8_re, e8_im = row
     omega = 2 * math.pi * AC_FREQUENCY
-    for code, current_re, current_im, emitter_re, emitter_im in rows:
-        emitter = complex(emitter_re, emitter_im)
-        current = complex(current_re, current_im)
+    e1 = complex(e1_re, e1_im)
+    e8 = complex(e8_re, e8_im)
+    for name, emitter in (("QR1", e1), ("QR8", e8)):
         if abs(emitter) == 0:
-            raise AccuracyError(f"no AC on the QR1 emitter at trim code {code:g}")
+            raise AccuracyError(f"no AC on the {name} emitter at trim code {code:g}")
         # the emitter's own small-signal resistance, kT/q over its current, tells a core that is off
         bias = thermal_voltage(TRIM_TEMPERATURE_C) * AC_CURRENT / abs(emitter)
         if not 1e-6 < bias < 20e-6:
-            raise AccuracyError(f"core off in the capacitance run at trim code {code:g}: QR1 carries {bias * 1e6:.3g} uA")
-        capacitance = (current / (1j * omega) / emitter).real
-        if capacitance <= 0:
-            raise AccuracyError(f"alpha*Cv at trim code {code:g} comes out {capacitance:.4g} F")
-        measured[int(code)] = capacitance
-    if sorted(measured) != sorted(MEASURED_CODES):
-        raise AccuracyError(f"alpha*Cv measured at codes {sorted(measured)}, not {list(MEASURED_CODES)}")
+            raise AccuracyError(f"core off in the capacitance run at trim code {code:g}: {name} carries "
+                                f"{bias * 1e6:.3g} uA")
+    determinant = e1.real * e8.imag - e1.imag * e8.real
+    if abs(determinant) < 0.5 * abs(e1) * abs(e8):
+        raise AccuracyError(f"the emitters did not swing in quadrature at trim code {code:g}")
+    found = []
+    for current in (complex(p_re, p_im), complex(n_re, n_im)):
+        charge = current / (1j * omega)
+        found.append((charge.real * e8.imag - charge.imag * e8.real) / determinant)
+        found.append((e1.real * charge.imag - e1.imag * charge.real) / determinant)
+    return tuple(found)
 
+
+def trim_table(measured, half):
+    """alpha*Cv of one half at every trim code from code 0 and one code for each bit, each bit adding the
+    difference of its own code from code 0. The units of every bit are repeated 7.2 fF caps, so each bit must
+    come out twice the one below it."""
+    for code, capacitance in measured.items():
+        if capacitance <= 0:
+            raise AccuracyError(f"alpha*Cv of the {half} half at trim code {code} comes out {capacitance:.4g} F")
     units = [measured[1 << bit] - measured[0] for bit in range(5)]
+    if units[0] <= 0:
+        raise AccuracyError(f"trim bit 0 of the {half} half adds {units[0]:.4g} F")
     for bit in range(1, 5):
         if not 0.9 < units[bit] / (units[0] * (1 << bit)) < 1.1:
-            raise AccuracyError(f"trim bit {bit} adds {units[bit]:.4g} F against {units[0]:.4g} F for bit 0")
-    if units[0] <= 0:
-        raise AccuracyError(f"trim bit 0 adds {units[0]:.4g} F")
+            raise AccuracyError(f"trim bit {bit} of the {half} half adds {units[bit]:.4g} F against "
+                                f"{units[0]:.4g} F for bit 0")
     return [measured[0] + sum(units[bit] for bit in range(5) if code >> bit & 1) for code in range(TRIM_CODES)]
 
 
+def alpha_capacitances(rows, cv):
+    """alpha*Cv of the P and N halves at every trim code, from the AC current that the driven emitters push
+    through each half's top plates. In phase 1 the P half's alpha*Cv hangs on QR1 and nothing of it on QR8,
+    and the N half holds its Cv on QR1 and its alpha*Cv on QR8. cv is Cv of both halves, read from their
+    devices, which the N half's coupling to QR1 must match."""
+    cv_p, cv_n = cv
+    measured_p = {}
+    measured_n = {}
+    for row in rows:
+        code = int(row[0])
+        p_qr1, p_qr8, n_qr1, n_qr8 = couplings(row)
+        if abs(p_qr8) > 0.01 * p_qr1:
+            raise AccuracyError(f"the P half couples {p_qr8:.4g} F to QR8 in phase 1 at trim code {code}")
+        if abs(n_qr1 - cv_n) > 0.02 * cv_n:
+            raise AccuracyError(f"the N half couples {n_qr1:.4g} F to QR1 in phase 1 at trim code {code}, "
+                                f"not its Cv of {cv_n:.4g} F")
+        measured_p[code] = p_qr1
+        measured_n[code] = n_qr8
+    if sorted(measured_p) != sorted(MEASURED_CODES) or len(rows) != len(MEASURED_CODES):
+        raise AccuracyError(f"alpha*Cv measured at codes {[int(row[0]) for row in rows]}, not {list(MEASURED_CODES)}")
+    return trim_table(measured_p, "P"), trim_table(measured_n, "N")
+
+
+def read_cv(results):
+    if len(results["cv"]) != 1:
+        raise AccuracyError("ngspice printed Cv more than once")
+    cv = tuple(results["cv"][0])
+    for half, capacitance in zip("PN", cv):
+        if not 0.1e-12 < capacitance < 1e-12:
+            raise AccuracyError(f"Cv of the {half} half reads {capacitance:.4g} F")
+    return cv
+
+
+def read_cint(results):
+    if len(results["cint"]) != 1:
+        raise AccuracyError("ngspice printed Cint more than once")
+    cint = tuple(results["cint"][0])
+    for side, capacitance in zip("PN", cint):
+        if not 0.2e-12 < capacitance < 5e-12:
+            raise AccuracyError(f"Cint of the {side} side reads {capacitance:.4g} F")
+    return sum(cint) / 2
+
+
 # PACKETS
-def effective_alpha(celsius, vbe, dvbe, packets, capacitances, cv, high):
-    """alpha at every trim code, as (charge of the alpha*Cv packet / dVbe) / (charge of the Cv packet / Vbe).
+@dataclass
+class Packet:
+    cycle: int
+    takes_cv: bool
+    decision: bool      # bs after the strobe that ends the cycle
+    difference: float   # vintp - vintn at that strobe
+    common: float       # common mode of vintp and vintn against vcm there
+    swings: tuple       # start - stop of the P half's alpha*Cv and Cv plates, then of the N half's
 
-    Each packet is the swing of both bottom plates between the end of the phase 1 before it and the end of its
-    phase 2, times their caps, so the settling of the selected cap and the drift of the held one both count."""
-    alpha_swings = []
-    cv_swings = []
-    for cycle, select, alpha_start, alpha_stop, cv_start, cv_stop in packets:
-        if cycle < 2:
-            continue
-        alpha_swing = alpha_start - alpha_stop
-        cv_swing = cv_start - cv_stop
-        if select > high / 2:
-            if not 0.9 < -cv_swing / vbe < 1.1 or abs(alpha_swing) > 0.1 * dvbe:
-                raise AccuracyError(f"cycle {cycle:g} at {celsius:g} C selected Cv, but the plates moved "
-                                    f"{alpha_swing * 1e3:.3f} mV and {cv_swing * 1e3:.3f} mV")
-            cv_swings.append((alpha_swing, cv_swing))
+
+def packet_from_row(row, high):
+    """A packet from a row of the deck's packet line after its temperature."""
+    for name, level in (("sel", row[1]), ("bs", row[2])):
+        if 0.1 * high < level < 0.9 * high:
+            raise AccuracyError(f"{name} is {level:.3f} V at cycle {row[0]:g}")
+    return Packet(int(row[0]), row[1] > high / 2, row[2] > high / 2, row[3], row[4],
+                  tuple(row[index] - row[index + 1] for index in range(5, 13, 2)))
+
+
+def read_packets(celsius, rows, vbe, dvbe, high):
+    """The packets of one temperature in the order of their cycles, each checked against the loop that chose it.
+    Cycle 1 follows the reset and takes alpha*Cv, every later cycle takes the packet that the decision before it
+    selects, and every decision is the sign of vintp - vintn where that is clear. A Cv packet takes the P half's
+    Cv from vss to QR1 and the N half's from QR1 to vss, an alpha*Cv packet the P half's alpha*Cv from QR1 to
+    QR8 and the N half's from QR8 to QR1, and the other caps hold."""
+    packets = sorted((packet_from_row(row, high) for row in rows), key=lambda packet: packet.cycle)
+    cycles = [packet.cycle for packet in packets]
+    if cycles != list(range(1, PACKET_CYCLES + 1)):
+        raise AccuracyError(f"the packet run at {celsius:g} C printed cycles {cycles}, not 1 to {PACKET_CYCLES}")
+    chosen = False
+    for packet in packets:
+        kind = "cv" if chosen else "alpha"
+        alpha_p, cv_p, alpha_n, cv_n = packet.swings
+        moved = (f"the plates moved {alpha_p * 1e3:.3f}, {cv_p * 1e3:.3f}, {alpha_n * 1e3:.3f} and "
+                 f"{cv_n * 1e3:.3f} mV")
+        if packet.takes_cv != chosen:
+            raise AccuracyError(f"cycle {packet.cycle} at {celsius:g} C should select {kind}, but sel is "
+                                f"{int(packet.takes_cv)}")
+        if abs(packet.difference) > DECISION_MARGIN_V and packet.decision != (packet.difference > 0):
+            raise AccuracyError(f"the comparator decided {int(packet.decision)} at cycle {packet.cycle} at "
+                                f"{celsius:g} C with vintp - vintn at {packet.difference * 1e3:.2f} mV")
+        chosen = packet.decision
+        if kind == "cv":
+            taken = 0.9 < -cv_p / vbe < 1.1 and 0.9 < cv_n / vbe < 1.1
+            held = max(abs(alpha_p), abs(alpha_n)) < 0.1 * dvbe
         else:
-            if not 0.8 < alpha_swing / dvbe < 1.2 or abs(cv_swing) > 0.01 * vbe:
-                raise AccuracyError(f"cycle {cycle:g} at {celsius:g} C selected alpha*Cv, but the plates moved "
-                                    f"{alpha_swing * 1e3:.3f} mV and {cv_swing * 1e3:.3f} mV")
-            alpha_swings.append((alpha_swing, cv_swing))
-    if not alpha_swings or not cv_swings:
-        raise AccuracyError(f"the packets at {celsius:g} C hold {len(alpha_swings)} alpha*Cv and {len(cv_swings)} "
-                            "Cv packets after the first cycle; both are needed")
+            taken = 0.8 < alpha_p / dvbe < 1.2 and 0.8 < -alpha_n / dvbe < 1.2
+            held = max(abs(cv_p), abs(cv_n)) < 0.01 * vbe
+        if not (taken and held):
+            raise AccuracyError(f"cycle {packet.cycle} at {celsius:g} C selected {kind}, but {moved}")
+        if abs(packet.common) > COMMON_LIMIT_V:
+            raise AccuracyError(f"vintp and vintn sit {packet.common * 1e3:.1f} mV off vcm at cycle {packet.cycle} "
+                                f"at {celsius:g} C")
+    return packets
 
+
+def differential_charge(packet, capacitances):
+    """Charge of one packet onto Cint, the P half's less the N half's, with (alpha*Cv of P, Cv of P, alpha*Cv of
+    N, Cv of N). The swing of every plate counts, so the settling of the selected caps and the drift of the held
+    ones both do."""
+    alpha_p, cv_p, alpha_n, cv_n = packet.swings
+    return (capacitances[0] * alpha_p + capacitances[1] * cv_p
+            - capacitances[2] * alpha_n - capacitances[3] * cv_n)
+
+
+def effective_alpha(celsius, vbe, dvbe, packets, alphas_p, alphas_n, cv):
+    """alpha at every trim code, as (charge of the alpha*Cv packets / dVbe) / (charge of the Cv packets / Vbe).
+    Cycle 1 follows the reset and is left out."""
+    used = [packet for packet in packets if packet.cycle >= 2]
+    alpha_packets = [packet for packet in used if not packet.takes_cv]
+    cv_packets = [packet for packet in used if packet.takes_cv]
+    if not alpha_packets or not cv_packets:
+        raise AccuracyError(f"the packets at {celsius:g} C hold {len(alpha_packets)} alpha*Cv and {len(cv_packets)} "
+                            "Cv packets after the first cycle; both are needed")
     row = []
-    for capacitance in capacitances:
-        alpha_charge = sum(capacitance * a + cv * c for a, c in alpha_swings) / len(alpha_swings)
-        cv_charge = -sum(capacitance * a + cv * c for a, c in cv_swings) / len(cv_swings)
+    for alpha_p, alpha_n in zip(alphas_p, alphas_n):
+        capacitances = (alpha_p, cv[0], alpha_n, cv[1])
+        alpha_charge = sum(differential_charge(packet, capacitances) for packet in alpha_packets) / len(alpha_packets)
+        cv_charge = -sum(differential_charge(packet, capacitances) for packet in cv_packets) / len(cv_packets)
         row.append((alpha_charge / dvbe) / (cv_charge / vbe))
     return row
 
 
-def alpha_table(results, readout, capacitances):
-    cv = results["cv"][0][0]
-    if not 0.1e-12 < cv < 1e-12:
-        raise AccuracyError(f"Cv reads {cv:.4g} F")
+# INTEGRATOR
+def integrator_fit(celsius, packets, capacitances, cint, tolerance=FIT_TOLERANCE_V):
+    """Gain, leak, residue and reset level of the integrator, in the terms of the model.
+
+    With x = vintp - vintn at each decision and u the packet's differential charge over Cint, each step of x is
+    gain * u + memory * (u of the cycle before) - leak * (x before) + residue. The steps of cycles 2 on are fitted
+    by least squares, and the steps beyond the four unknowns must agree with the fit within the tolerance. Over a
+    conversion the previous packets add up to the packets themselves but for the first and the last, so the
+    model takes gain + memory as its gain. The reset level is the x from which cycle 1 would step, the reset
+    cycle's packet being alpha*Cv as cycle 1's."""
+    units = [differential_charge(packet, capacitances) / cint for packet in packets]
+    design = numpy.array([(units[index], units[index - 1], packets[index - 1].difference, 1.0)
+                          for index in range(1, len(packets))])
+    steps = numpy.array([packets[index].difference - packets[index - 1].difference
+                         for index in range(1, len(packets))])
+    if len(steps) < 5 or numpy.linalg.matrix_rank(design / numpy.abs(design).max(axis=0)) < 4:
+        raise AccuracyError(f"the {len(steps)} steps of the packet run at {celsius:g} C do not separate the "
+                            "integrator's gain, memory, leak and residue with one step to spare")
+    (gain, memory, slope, residue), *_ = numpy.linalg.lstsq(design, steps, rcond=None)
+    misfit = float(numpy.abs(steps - design @ (gain, memory, slope, residue)).max())
+    leak = -slope
+    if not 0.9 < gain + memory < 1.1 or abs(memory) > 0.01 or abs(leak) > 0.01:
+        raise AccuracyError(f"the integrator at {celsius:g} C has gain {gain:.4f}, memory {memory:.2e} and leak "
+                            f"{leak:.2e}")
+    if misfit > tolerance:
+        raise AccuracyError(f"the integrator's steps at {celsius:g} C miss the fit by {misfit * 1e6:.1f} uV, "
+                            f"more than {tolerance * 1e6:.0f} uV")
+    reset = (packets[0].difference - (gain + memory) * units[0] - residue) / (1 - leak)
+    return {"gain": float(gain + memory), "memory": float(memory), "leak": float(leak), "residue": float(residue),
+            "reset": float(reset), "misfit": misfit}
+
+
+def channel_tables(results, readout, alphas_p, alphas_n, cv, cint):
+    """alpha at every trim code and the integrator's figures at each packet temperature, each run checked to
+    start from the core state of the readout sweep."""
     starts = {celsius: (e1, e8) for celsius, e1, e8, _ in results["transient"]}
+    if len(starts) != len(results["transient"]):
+        raise AccuracyError("a packet temperature is repeated")
     high = float(environment("SIGNOFF_VDD"))
-    table = []
+    alphas = []
+    integrator = []
     for celsius in sorted(starts):
         e1, e8 = starts[celsius]
         check_running(celsius, e1, e1 - e8)
@@ -176,12 +318,16 @@ def alpha_table(results, readout, capacitances):
         if abs(e1 - vbe) > 1e-3 or abs((e1 - e8) - dvbe) > 1e-4:
             raise AccuracyError(f"the packet run at {celsius:g} C starts from another core state than the "
                                 f"readout sweep: Vbe {e1:.5f} against {vbe:.5f} V")
-        packets = [row[1:] for row in results["packet"] if row[0] == celsius]
-        table.append((celsius, effective_alpha(celsius, e1, e1 - e8, packets, capacitances, cv, high)))
-    return table
+        packets = read_packets(celsius, [row[1:] for row in results["packet"] if row[0] == celsius],
+                               e1, e1 - e8, high)
+        alphas.append((celsius, effective_alpha(celsius, e1, e1 - e8, packets, alphas_p, alphas_n, cv)))
+        fit = integrator_fit(celsius, packets, (alphas_p[UNTRIMMED], cv[0], alphas_n[UNTRIMMED], cv[1]), cint)
+        fit["common"] = max((packet.common for packet in packets), key=abs)
+        integrator.append((celsius, fit))
+    return alphas, integrator
 
 
-def write_tables(path, readout, alphas):
+def write_tables(path, readout, alphas, integrator):
     with open(path, "w") as handle:
         handle.write(f"readout {len(readout)}\n")
         for celsius, vbe, dvbe in readout:
@@ -189,6 +335,9 @@ def write_tables(path, readout, alphas):
         handle.write(f"alpha {len(alphas)}\n")
         for celsius, row in alphas:
             handle.write(f"{celsius:.4f} " + " ".join(f"{alpha:.9g}" for alpha in row) + "\n")
+        handle.write(f"integrator {len(integrator)}\n")
+        for celsius, fit in integrator:
+            handle.write(f"{celsius:.4f} {fit['gain']:.9g} {fit['leak']:.9g} {fit['residue']:.9g} {fit['reset']:.9g}\n")
 
 
 # MODEL
@@ -274,17 +423,20 @@ def run_trim(code, used):
 
 
 # READING CONSTANTS
-def fit_reading(readout, alphas, trim=UNTRIMMED, residue=0.0):
+def fit_reading(readout, alphas, integrator, cv_over_cint, trim=UNTRIMMED):
     """Reading constants from the continuous density of a typical part's tables.
 
     The line T = slope * mu + offset has the least worst error over the range. The trim aims at the reading that
     this part gives at 30 C, so a trimmed part keeps the line centred on its curvature. The offset returned holds
-    half a code. residue is what the integrator leaves on vint every cycle, in volts on Cv as the packets are,
-    which the loop balances like a packet."""
+    half a code. The integrator's residue per cycle, over its gain and Cv/Cint, is a charge in volts on Cv as
+    the packets are, and the loop balances it like a packet. So is its leak times the mean of vintp - vintn at
+    the decisions, which lies evenly between the two steps' ends, so at half their sum."""
     def density(celsius):
         vbe, dvbe = readout_at(readout, celsius)
         alpha = alpha_at(alphas, celsius, trim)
-        return (alpha * dvbe + residue) / (vbe + alpha * dvbe)
+        gain, leak, residue, _ = integrator_at(integrator, celsius)
+        balance = residue / (gain * cv_over_cint) - leak * (alpha * dvbe - vbe) / (2 * gain)
+        return (alpha * dvbe + balance) / (vbe + alpha * dvbe)
 
     temperatures = [RANGE_C[0] + 0.25 * index for index in range(round((RANGE_C[1] - RANGE_C[0]) / 0.25) + 1)]
     densities = [density(celsius) for celsius in temperatures]
@@ -311,40 +463,55 @@ def fit_reading(readout, alphas, trim=UNTRIMMED, residue=0.0):
     return slope, offset - 0.5 * slope / DECISIONS, trim_reading, (top - bottom) / 2
 
 
-def alpha_at(alphas, celsius, trim):
-    if celsius <= alphas[0][0]:
-        return alphas[0][1][trim]
-    for (low, row_low), (high, row_high) in zip(alphas, alphas[1:]):
+def interpolate(rows, celsius):
+    """Linear between rows of (celsius, value), held flat beyond the outer rows, as the model does."""
+    if celsius <= rows[0][0]:
+        return rows[0][1]
+    for (low, value_low), (high, value_high) in zip(rows, rows[1:]):
         if celsius <= high:
-            weight = (celsius - low) / (high - low)
-            return row_low[trim] + weight * (row_high[trim] - row_low[trim])
-    return alphas[-1][1][trim]
+            return value_low + (celsius - low) / (high - low) * (value_high - value_low)
+    return rows[-1][1]
+
+
+def alpha_at(alphas, celsius, trim):
+    return interpolate([(row_celsius, row[trim]) for row_celsius, row in alphas], celsius)
+
+
+def integrator_at(integrator, celsius):
+    """Gain, leak, residue and reset level at a temperature, from rows of (celsius, gain, leak, residue, reset)."""
+    return tuple(interpolate([(row[0], row[column]) for row in integrator], celsius) for column in (1, 2, 3, 4))
 
 
 def read_tables(path):
+    """The model's tables as write_tables leaves them, the integrator's rows as (celsius, gain, leak, residue,
+    reset)."""
     try:
         words = Path(path).read_text().split()
         position = 0
-        if words[position] != "readout":
-            raise ValueError("no readout table")
-        count = int(words[position + 1])
-        position += 2
-        readout = [tuple(float(word) for word in words[position + 3 * row: position + 3 * row + 3])
-                   for row in range(count)]
-        position += 3 * count
-        if words[position] != "alpha":
-            raise ValueError("no alpha table")
-        count = int(words[position + 1])
-        position += 2
-        alphas = []
-        for _ in range(count):
-            alphas.append((float(words[position]), [float(word) for word in words[position + 1: position + 33]]))
-            position += 33
-        if position != len(words) or any(len(row) != TRIM_CODES for _, row in alphas):
-            raise ValueError("rows of the wrong length")
+
+        def section(label, width):
+            nonlocal position
+            if words[position] != label:
+                raise ValueError(f"no {label} table")
+            count = int(words[position + 1])
+            if count < 1:
+                raise ValueError(f"an empty {label} table")
+            position += 2
+            rows = [[float(word) for word in words[position + width * row: position + width * (row + 1)]]
+                    for row in range(count)]
+            position += width * count
+            if any(len(row) != width for row in rows):
+                raise ValueError(f"rows of the {label} table are short")
+            return rows
+
+        readout = [tuple(row) for row in section("readout", 3)]
+        alphas = [(row[0], row[1:]) for row in section("alpha", TRIM_CODES + 1)]
+        integrator = [tuple(row) for row in section("integrator", 5)]
+        if position != len(words):
+            raise ValueError("words after the integrator table")
     except (OSError, ValueError, IndexError) as error:
         raise AccuracyError(f"{path}: {error}") from None
-    return readout, alphas
+    return readout, alphas, integrator
 
 
 # BENCH
@@ -387,31 +554,53 @@ class Characterisation:
     results: dict
     readout: list
     alphas: list
+    integrator: list
+    cv_over_cint: float
     tables: Path
-    blocks: dict
+    comparator: dict
     plusargs: list
     spice_seconds: float
 
 
 def characterise(directory, header, netlist):
-    """Tables and parameters of the model from the block runs of this corner and sample."""
+    """Tables and parameters of the model from the transistor runs of this corner and sample."""
     started = time.monotonic()
     readout_log = run_spice(write_deck(directory, header, netlist, "accuracy_readout", READOUT_DECK), directory)
     packet_log = run_spice(write_deck(directory, header, netlist, "accuracy_packets", PACKET_DECK, integrator=True),
                            directory)
     results = parse_spice(readout_log + packet_log)
     readout = readout_table(results["readout"])
-    capacitances = alpha_capacitances(results["alphacap"])
-    alphas = alpha_table(results, readout, capacitances)
+    cv = read_cv(results)
+    alphas_p, alphas_n = alpha_capacitances(results["alphacap"], cv)
+    cint = read_cint(results)
+    alphas, integrator = channel_tables(results, readout, alphas_p, alphas_n, cv, cint)
     tables = Path(directory) / "accuracy_tables.txt"
-    write_tables(tables, readout, alphas)
+    write_tables(tables, readout, alphas, integrator)
     spice_seconds = time.monotonic() - started
 
-    blocks = block_runs.run(directory, header, netlist, float(environment("SIGNOFF_TEMP")),
-                            float(environment("SIGNOFF_VDD")))
-    plusargs = block_runs.plusargs(blocks, results["cv"][0][0])
+    cv_over_cint = sum(cv) / cint
+    comparator = block_runs.run(directory, header, netlist, float(environment("SIGNOFF_VDD")))
+    plusargs = block_runs.plusargs(cv_over_cint, comparator["offset"])
     (Path(directory) / "model_plusargs.txt").write_text("\n".join(plusargs) + "\n")
-    return Characterisation(results, readout, alphas, tables, blocks, plusargs, spice_seconds)
+    return Characterisation(results, readout, alphas, integrator, cv_over_cint, tables, comparator, plusargs,
+                            spice_seconds)
+
+
+def channel_figures(channel):
+    """The integrator's figures at each end of the range and the comparator's offset, as the benches print them."""
+    figures = {"cv_over_cint": channel.cv_over_cint}
+    for celsius, fit in channel.integrator:
+        at = f"{'m' if celsius < 0 else ''}{abs(celsius):g}c"
+        figures[f"integrator_gain_{at}"] = fit["gain"]
+        figures[f"integrator_memory_{at}"] = fit["memory"]
+        figures[f"integrator_leak_{at}"] = fit["leak"]
+        figures[f"integrator_residue_{at}_mv"] = fit["residue"] * 1e3
+        figures[f"integrator_reset_{at}_mv"] = fit["reset"] * 1e3
+        figures[f"integrator_misfit_{at}_uv"] = fit["misfit"] * 1e6
+        figures[f"common_error_{at}_mv"] = fit["common"] * 1e3
+    figures["comparator_offset_mv"] = channel.comparator["offset"] * 1e3
+    figures["block_s"] = channel.comparator["seconds"]
+    return figures
 
 
 def write_sweep(path, codes, reading):
@@ -425,9 +614,9 @@ def main(arguments):
     if arguments[:1] == ["--fit"]:
         if len(arguments) != 3:
             raise AccuracyError("usage: accuracy.py --fit TABLES PLUSARGS")
-        readout, alphas = read_tables(arguments[1])
-        residue = block_runs.residue(block_runs.read_plusargs(arguments[2]))
-        slope, offset, trim_reading, worst = fit_reading(readout, alphas, residue=residue)
+        readout, alphas, integrator = read_tables(arguments[1])
+        cv_over_cint = block_runs.cv_over_cint(block_runs.read_plusargs(arguments[2]))
+        slope, offset, trim_reading, worst = fit_reading(readout, alphas, integrator, cv_over_cint)
         print(f"slope_c = {slope:.2f}")
         print(f"offset_c = {offset:.4f}")
         print(f"trim_reading_c = {trim_reading:.3f}")
@@ -466,7 +655,7 @@ def main(arguments):
         "vbe_30c_v": vbe,
         "dvbe_30c_mv": dvbe * 1e3,
         "woken_points": sum(row[3] > 0 for row in results["readout"] + results["transient"]),
-        **block_runs.figures(channel.blocks),
+        **channel_figures(channel),
         "conversions": model.conversions,
         "spice_s": channel.spice_seconds,
         "model_s": model.seconds,

@@ -3,20 +3,24 @@
 
 * PHASE 1, HELD
 * The readout pair and the caps are read in phase 1, where the front end sits whenever the clock is low. Here
-* ideal sources hold that phase and the summing node, so that the operating points solve the core and the
-* front end alone. The integrator, the phase generator and the comparator come after the front end in the
-* packet deck, so they draw no mismatch before it and leave the values drawn here unchanged.
+* ideal sources hold that phase and the summing nodes, so that the operating points solve the core and the
+* front end alone. Every instance after the front end comes after it in the packet deck too, so it draws no
+* mismatch before it and leaves the values drawn here unchanged.
 vphi1 phi1 0 {vdd}
 vphi1b phi1b 0 0
 vphi2 phi2 0 0
 vphi2b phi2b 0 {vdd}
-vvg vg 0 {vdd/3} $ the integrator's common mode, which its feedback switch holds on vg in phase 1
+vvgp vgp 0 {vdd/3} $ the integrator's common mode, which its feedback switches hold on vgp and vgn in phase 1
+vvgn vgn 0 {vdd/3}
+vbs bs_src 0 0
+xbbs bs_src 0 0 vdd vdd bs sky130_fd_sc_hd__buf_1
 
 * reltol 1e-4, as in the packet deck: at the default 1e-3 an operating point may stop 0.2 mV short on one
 * emitter, and ss_cold sample 15 started its packet run at -40 C from a dVbe 0.22 mV off the readout sweep.
 * Every point of the temperature sweep fell back from Newton to gmin stepping, so noopiter starts there. At tt
 * the sweep took 103 s on the whole channel, 66 s on this circuit, 38 s with noopiter, and the whole deck 26 s
-* with noopiter, reltol 1e-4 and KLU.
+* with noopiter, reltol 1e-4 and KLU. Points 14.5 C apart take it to 10 s. Vbe bends by about 1e-6 V/C^2, so
+* the line between two points misses it by 25 uV at most, 0.006 C of reading.
 .option reltol=1e-4 klu noopiter
 
 .control
@@ -28,10 +32,10 @@ let wake_time = 6u
 * READOUT PAIR
 * A point whose dVbe is off kT/q ln 8 or whose Vbe is off its trend by 0.1 V has fallen into the zero-current
 * state. It is taken again from a wake-up, averaged over its last microsecond.
-dc temp -40 105 5
-foreach celsius -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85 90 95 100 105
+dc temp -40 105 14.5
+foreach celsius -40 -25.5 -11 3.5 18 32.5 47 61.5 76 90.5 105
   setplot dc1
-  let point = ($celsius + 40)/5
+  let point = ($celsius + 40)/14.5
   let e1_point = v(iro1)[point]
   let dvbe_point = v(iro1)[point] - v(iro8)[point]
   let ratio = dvbe_point/(thermal_ln8*($celsius + 273.15))
@@ -53,10 +57,14 @@ end
 destroy all
 
 * ALPHA*CV AT TRIM CODES 0, 1, 2, 4, 8 AND 16
-* alpha*Cv and the trim units whose bit is 1 hang on the emitter of QR1 in phase 1. Their top plates sit on
-* vg, held by vvg, so the AC current through vprobe is their admittance times the emitter's swing.
+* In phase 1 the P half's alpha*Cv and the N half's Cv hang on the emitter of QR1, and the N half's alpha*Cv on
+* that of QR8, each with the trim units whose bit is 1. Their top plates sit on vgp and vgn, held by vvgp and
+* vvgn, so each probe's current is the admittance of its half to each emitter times that emitter's swing. QR8
+* is driven 90 degrees after QR1, so that both caps of the N half come out of one run.
 option temp=30
-alter iprobe acmag=1u
+alter iprobe1 acmag=1u
+alter iprobe8 acmag=1u
+alter @iprobe8[acphase]=90
 foreach code 0 1 2 4 8 16
   let level0 = high*($code - 2*floor($code/2))
   let level1 = high*(floor($code/2) - 2*floor($code/4))
@@ -69,17 +77,22 @@ foreach code 0 1 2 4 8 16
   alter vtrim3 dc = $&level3
   alter vtrim4 dc = $&level4
   ac lin 1 10k 10k
-  let current_re = real(i(vprobe))
-  let current_im = imag(i(vprobe))
-  let emitter_re = real(v(iro1))
-  let emitter_im = imag(v(iro1))
-  echo "alphacap $code $&current_re $&current_im $&emitter_re $&emitter_im"
+  let p_re = real(i(vprobep))
+  let p_im = imag(i(vprobep))
+  let n_re = real(i(vproben))
+  let n_im = imag(i(vproben))
+  let e1_re = real(v(iro1))
+  let e1_im = imag(v(iro1))
+  let e8_re = real(v(iro8))
+  let e8_im = imag(v(iro8))
+  echo "alphacap $code $&p_re $&p_im $&n_re $&n_im $&e1_re $&e1_im $&e8_re $&e8_im"
   destroy all
 end
 
-* CV
-* Cv hangs from vss in every state that an operating point can reach, so it is read from its own device,
-* mismatch included.
-let cv = @c.xfe.xcv.c1[capacitance]
-echo "cv $&cv"
+* CV OF BOTH HALVES
+* The P half's Cv hangs from vss in every state that an operating point can reach, so both are read from their
+* own devices, mismatch included.
+let cv_p = @c.xfe.xhalfp.xcv.c1[capacitance]
+let cv_n = @c.xfe.xhalfn.xcv.c1[capacitance]
+echo "cv $&cv_p $&cv_n"
 .endc

@@ -166,7 +166,7 @@ def main():
     figures = {
         **agreement(model_code, code, decisions),
         "trim": trim,
-        **block_runs.figures(channel.blocks),
+        **accuracy.channel_figures(channel),
         "model_s": model_seconds,
         "transistor_s": transistor_seconds,
     }

@@ -13,7 +13,7 @@ xbstrobe strobe_src 0 0 vdd vdd strobe sky130_fd_sc_hd__buf_4
 xbreset reset_src 0 0 vdd vdd reset sky130_fd_sc_hd__buf_1
 
 * INPUTS
-* Both come through 1 kOhm from the level of vth.
+* Both come through 1 kOhm from vdd/3, the common mode that the integrator's CMFB holds on vintp and vintn.
 vinp inp_src 0 {vdd/3}
 vinn inn_src 0 {vdd/3}
 rinp inp_src inp 1k

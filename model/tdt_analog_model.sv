@@ -2,11 +2,8 @@
 `timescale 1ns / 1ps
 
 module tdt_analog_model #(
-    parameter real CV_OVER_CINT = 0.25,         // Cv 0.25 pF onto Cint 1.0 pF
-    parameter real INTEGRATOR_GAIN = 1.0,       // step of vint over the ideal Cv/Cint packet
-    parameter real INTEGRATOR_OFFSET_V = 0.0,   // residue left on vint by every cycle
-    parameter real INTEGRATOR_RESET_V = 0.0,    // vint left by rst_int, against vth
-    parameter real COMPARATOR_OFFSET_V = 0.0,   // vint - vth at which bs turns to 1
+    parameter real CV_OVER_CINT = 0.3333,       // Cv of both halves, 2 x 0.25 pF, onto the Cint of one side, 1.5 pF
+    parameter real COMPARATOR_OFFSET_V = 0.0,   // vintp - vintn at which bs turns to 1
     parameter real SUPPLY_MIN_V = 1.5,          // below it the channel is held reset, as with en low
     parameter real STROBE_DELAY_NS = 3.0,       // tdt_phases at tt, from the falling clock edge
     parameter real STROBE_WIDTH_NS = 5.0,
@@ -26,25 +23,31 @@ module tdt_analog_model #(
     localparam int MAX_READOUT_POINTS = 128;
     localparam int MAX_ALPHA_POINTS = 8;
     localparam int TRIM_CODES = 32;
+    localparam int GAIN = 0;      // step over the ideal packet / Cint
+    localparam int LEAK = 1;      // share of vintp - vintn lost in every cycle
+    localparam int RESIDUE = 2;   // left on vintp - vintn by every cycle, V
+    localparam int RESET = 3;     // vintp - vintn left by rst_int, V
+    localparam int FIGURES = 4;
 
     // BLOCK RUN TABLES
     // Written by the accuracy bench from two ngspice runs of one mismatch sample: Vbe of QR1 and dVbe of QR1
-    // and QR8 against temperature (core and front end), and the effective alpha at every trim code at a few
-    // temperatures (the whole channel), which carries the packets' settling. The integrator's and comparator's figures come as
-    // plusargs from their own block runs (benches/block_runs.py) at the same corner; the parameters' defaults
-    // are an ideal channel.
+    // and QR8 against temperature (core and front end), then from forced packets of the whole channel at a
+    // few temperatures the effective alpha at every trim code, which carries the packets' settling, and the
+    // integrator's gain, leak, residue and reset level. The integrator table may be left out, for an ideal
+    // integrator. Cv/Cint and the comparator's offset come as plusargs; the parameters' defaults are an ideal
+    // channel.
     int  readout_points;
-    real readout_celsius [MAX_READOUT_POINTS];
-    real readout_vbe     [MAX_READOUT_POINTS];
-    real readout_dvbe    [MAX_READOUT_POINTS];
+    real readout_celsius    [MAX_READOUT_POINTS];
+    real readout_vbe        [MAX_READOUT_POINTS];
+    real readout_dvbe       [MAX_READOUT_POINTS];
     int  alpha_points;
-    real alpha_celsius   [MAX_ALPHA_POINTS];
-    real alpha_table     [MAX_ALPHA_POINTS * TRIM_CODES];
+    real alpha_celsius      [MAX_ALPHA_POINTS];
+    real alpha_table        [MAX_ALPHA_POINTS * TRIM_CODES];
+    int  integrator_points = 0;
+    real integrator_celsius [MAX_ALPHA_POINTS];
+    real integrator_table   [MAX_ALPHA_POINTS * FIGURES];
 
     real cv_over_cint;
-    real integrator_gain;
-    real integrator_offset_v;
-    real integrator_reset_v;
     real comparator_offset_v;
     bit  tables_loaded = 1'b0;
 
@@ -57,15 +60,12 @@ module tdt_analog_model #(
         real   first;
         real   second;
 
+        real   third;
+        real   fourth;
+
         cv_over_cint = CV_OVER_CINT;
-        integrator_gain = INTEGRATOR_GAIN;
-        integrator_offset_v = INTEGRATOR_OFFSET_V;
-        integrator_reset_v = INTEGRATOR_RESET_V;
         comparator_offset_v = COMPARATOR_OFFSET_V;
         void'($value$plusargs("cv_over_cint=%f", cv_over_cint));
-        void'($value$plusargs("integrator_gain=%f", integrator_gain));
-        void'($value$plusargs("integrator_offset_v=%f", integrator_offset_v));
-        void'($value$plusargs("integrator_reset_v=%f", integrator_reset_v));
         void'($value$plusargs("comparator_offset_v=%f", comparator_offset_v));
 
         if (!$value$plusargs("tables=%s", path))
@@ -103,6 +103,31 @@ module tdt_analog_model #(
             if (point > 0 && alpha_celsius[point] <= alpha_celsius[point - 1])
                 $fatal(1, "tdt_analog_model: alpha temperatures of %0s do not rise", path);
         end
+
+        count = $fscanf(handle, "%s %d", label, integrator_points);
+        if (count == 2) begin
+            if (label != "integrator" || integrator_points < 1 || integrator_points > MAX_ALPHA_POINTS)
+                $fatal(1, "tdt_analog_model: %0s has no integrator table after its alpha table", path);
+            for (int point = 0; point < integrator_points; point++) begin
+                count = $fscanf(handle, "%f %f %f %f %f", celsius, first, second, third, fourth);
+                if (count != 5)
+                    $fatal(1, "tdt_analog_model: integrator row %0d of %0s is garbled", point, path);
+                integrator_celsius[point] = celsius;
+                integrator_table[point * FIGURES + GAIN] = first;
+                integrator_table[point * FIGURES + LEAK] = second;
+                integrator_table[point * FIGURES + RESIDUE] = third;
+                integrator_table[point * FIGURES + RESET] = fourth;
+                if (point > 0 && integrator_celsius[point] <= integrator_celsius[point - 1])
+                    $fatal(1, "tdt_analog_model: integrator temperatures of %0s do not rise", path);
+            end
+        end else if (count > 0 || !$feof(handle)) begin
+            $fatal(1, "tdt_analog_model: %0s holds words after its alpha table", path);
+        end else begin
+            integrator_points = 0;
+        end
+        count = $fscanf(handle, "%s", label);
+        if (count > 0)
+            $fatal(1, "tdt_analog_model: %0s holds words after its last table", path);
         $fclose(handle);
         tables_loaded = 1'b1;
     end
@@ -138,6 +163,24 @@ module tdt_analog_model #(
                + weight * (alpha_table[upper * TRIM_CODES + code] - alpha_table[(upper - 1) * TRIM_CODES + code]);
     endfunction
 
+    // The integrator's gain, leak, residue and reset level are taken in temperature as alpha is: linear between
+    // the packet runs at -40 and 105 C, and held beyond them.
+    function automatic real integrator_at(input real celsius, input int figure);
+        int  upper;
+        real weight;
+        if (integrator_points == 1 || celsius <= integrator_celsius[0])
+            return integrator_table[figure];
+        if (celsius >= integrator_celsius[integrator_points - 1])
+            return integrator_table[(integrator_points - 1) * FIGURES + figure];
+        upper = 1;
+        while (integrator_celsius[upper] < celsius)
+            upper++;
+        weight = (celsius - integrator_celsius[upper - 1])
+                 / (integrator_celsius[upper] - integrator_celsius[upper - 1]);
+        return integrator_table[(upper - 1) * FIGURES + figure]
+               + weight * (integrator_table[upper * FIGURES + figure] - integrator_table[(upper - 1) * FIGURES + figure]);
+    endfunction
+
     // ENABLE AND SUPPLY
     logic active;
 
@@ -169,13 +212,18 @@ module tdt_analog_model #(
     assign phi1 = active && !phi2;
 
     // FRONT END (tdt_frontend)
-    // QR1 gives vbe and QR1 against QR8 gives dvbe. The select latch is open in phase 1, and in phase 2 the
-    // selected cap moves its bottom plate: Cv from vss to vbe (sel = 1), or alpha*Cv from iro1 to iro8
-    // (sel = 0). Packets are in units of Cv*V, positive for the charge that raises vint.
+    // QR1 gives vbe and QR1 against QR8 gives dvbe. The select latch is open in phase 1 and drives both halves.
+    // In phase 2 the selected caps move their bottom plates in opposite directions in the two halves: Cv
+    // between vss and vbe (sel = 1), or alpha*Cv between iro1 and iro8 (sel = 0). Packets are the differential
+    // charge in units of the Cv of both halves times V, positive for the charge that raises vintp - vintn.
     logic sel;
     real  vbe;
     real  dvbe;
     real  alpha;
+    real  gain;
+    real  leak;
+    real  residue_v;
+    real  reset_v;
     real  packet;
 
     always_latch
@@ -186,22 +234,33 @@ module tdt_analog_model #(
             vbe = readout_at(temperature, 1'b0);
             dvbe = readout_at(temperature, 1'b1);
             alpha = alpha_at(temperature, int'(trim));
+            gain = 1.0;
+            leak = 0.0;
+            residue_v = 0.0;
+            reset_v = 0.0;
+            if (integrator_points > 0) begin
+                gain = integrator_at(temperature, GAIN);
+                leak = integrator_at(temperature, LEAK);
+                residue_v = integrator_at(temperature, RESIDUE);
+                reset_v = integrator_at(temperature, RESET);
+            end
         end
 
     always @*
         packet = sel ? -vbe : alpha * dvbe;
 
     // INTEGRATOR (tdt_integrator)
-    // vint is taken against vth. The packet is complete when the clock falls. Correlated double sampling
-    // takes out the OTA's offset, but every cycle leaves a residue of switch charge and of the strobe's kick.
-    // rst_int shorts Cint, which leaves vint at vcm plus the OTA's offset, a little off vth.
-    real vint;
+    // vdiff is vintp - vintn, and the packet is complete when the clock falls. Correlated double sampling takes
+    // out the OTA's offset, and the switch charge and the strobe's kick arrive mostly as common mode, but every
+    // cycle leaves what the two sides do not share as a residue. The OTA's finite gain loses a share of vdiff in
+    // every cycle (leak). rst_int shorts both Cints, which leaves vdiff at the OTA's offset.
+    real vdiff;
 
     always @(negedge clk or posedge rst_int or negedge active)
         if (rst_int || !active)
-            vint <= integrator_reset_v;
+            vdiff <= reset_v;
         else if (run_sync)
-            vint <= vint + integrator_gain * cv_over_cint * packet + integrator_offset_v;
+            vdiff <= (1.0 - leak) * vdiff + gain * cv_over_cint * packet + residue_v;
 
     // COMPARATOR (tdt_comparator)
     // The StrongARM decides on the strobe, and the SR latch holds bs until the next one. rst_int holds it at 0.
@@ -209,6 +268,6 @@ module tdt_analog_model #(
         if (rst_int || !active)
             bs <= 1'b0;
         else
-            bs <= vint > comparator_offset_v;
+            bs <= vdiff > comparator_offset_v;
 
 endmodule

@@ -69,27 +69,85 @@ def test_a_temperature_outside_the_readout_table_fails(binary, tmp_path):
     assert codes == []
 
 
-# BLOCK RUN PARAMETERS
-# With a residue d on vint every cycle and gain g, the balance is mu = (alpha dVbe + d / (g Cv/Cint)) / (Vbe + alpha dVbe).
-# Flat tables, trim 16: d = -10 mV gives mu = (0.6 - 0.04) / 1.3 = 0.430769, 1023 mu = 440.68, code 441;
-# d = +10 mV gives 0.64 / 1.3 = 0.492308, 1023 mu = 503.63, code 504.
-@pytest.mark.parametrize("plusargs, code", [(["+integrator_offset_v=-0.01"], 441),
-                                            (["+integrator_offset_v=0.01"], 504),
-                                            (["+integrator_offset_v=-0.005", "+cv_over_cint=0.125"], 441),
-                                            (["+integrator_offset_v=-0.005", "+integrator_gain=0.5"], 441)])
-def test_integrator_residue_gain_and_cap_ratio_are_inputs(binary, tmp_path, plusargs, code):
-    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(25, 16)], tmp_path, *plusargs)
+# INTEGRATOR TABLE
+# With a residue d on vintp - vintn every cycle and gain g, the balance is
+# mu = (alpha dVbe + d / (g Cv/Cint)) / (Vbe + alpha dVbe). The tests set Cv/Cint to 0.5.
+# Flat tables, trim 16: d = -10 mV gives mu = (0.6 - 0.02) / 1.3 = 0.446154, 1023 mu = 456.42, code 457;
+# d = +10 mV gives 0.62 / 1.3 = 0.476923, 1023 mu = 487.89, code 488.
+HALF = "+cv_over_cint=0.5"
+
+
+def integrator_tables(tmp_path, rows):
+    flat = (CASES / "model_tables_flat.txt").read_text()
+    path = tmp_path / "tables.txt"
+    path.write_text(flat + f"integrator {len(rows)}\n" + "".join(" ".join(map(str, row)) + "\n" for row in rows))
+    return path
+
+
+@pytest.mark.parametrize("rows, plusargs, code", [([(30, 1, 0, -0.01, 0)], [], 457),
+                                                  ([(30, 1, 0, 0.01, 0)], [], 488),
+                                                  ([(30, 1, 0, -0.005, 0)], ["+cv_over_cint=0.25"], 457),
+                                                  ([(30, 0.5, 0, -0.005, 0)], [], 457)])
+def test_integrator_residue_gain_and_cap_ratio_are_inputs(binary, tmp_path, rows, plusargs, code):
+    result, codes = convert(binary, integrator_tables(tmp_path, rows), [(25, 16)], tmp_path, *(plusargs or [HALF]))
     assert result.returncode == 0, result.stdout + result.stderr
     assert codes == [code]
 
 
+def test_the_default_cap_ratio_is_the_designs(binary, tmp_path):
+    # 0.5 pF of Cv over 1.5 pF of Cint: -10 mV is -30 mV on Cv, mu = 0.57 / 1.3 = 0.438462, 1023 mu = 448.55
+    result, codes = convert(binary, integrator_tables(tmp_path, [(30, 1, 0, -0.01, 0)]), [(25, 16)], tmp_path)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert codes == [449]
+
+
+def test_the_residue_is_interpolated_in_temperature(binary, tmp_path):
+    # -10 mV at -40 C to +10 mV at 105 C: 0 at 32.5 C (code 473), -2.5 mV at 14.375 C, where
+    # mu = (0.6 - 0.005) / 1.3 = 0.457692, 1023 mu = 468.22, code 469; held beyond the rows (-45 C, 110 C)
+    tables = integrator_tables(tmp_path, [(-40, 1, 0, -0.01, 0), (105, 1, 0, 0.01, 0)])
+    result, codes = convert(binary, tables, [(-40, 16), (105, 16), (32.5, 16), (14.375, 16), (-45, 16), (110, 16)],
+                            tmp_path, HALF)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert codes == [457, 488, 473, 469, 457, 488]
+
+
+def test_the_gain_is_interpolated_in_temperature(binary, tmp_path):
+    # A residue of -5 mV over a gain of 0.5 at -40 C is -20 mV on Cv (code 457), over 1.5 at 105 C -6.67 mV
+    # (mu = 0.593333 / 1.3 = 0.456410, 1023 mu = 466.91, code 467). At 32.5 C the gain is 1: code 457 + 8 = 465
+    # from mu = (0.6 - 0.01) / 1.3 = 0.453846, 1023 mu = 464.28, code 465.
+    tables = integrator_tables(tmp_path, [(-40, 0.5, 0, -0.005, 0), (105, 1.5, 0, -0.005, 0)])
+    result, codes = convert(binary, tables, [(-40, 16), (105, 16), (32.5, 16)], tmp_path, HALF)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert codes == [457, 467, 465]
+
+
+def test_the_leak_is_an_input(binary, tmp_path):
+    # vintp - vintn stays between the steps' ends, -0.35 and +0.3 V, so its mean is near -25 mV, and a leak of
+    # 0.05 takes -1.25 mV off it in every cycle, +2.5 mV on Cv: mu = 0.6025 / 1.3 = 0.463462, 1023 mu = 474.12,
+    # code 475. Much larger leaks bunch the state and leave that mean.
+    result, codes = convert(binary, integrator_tables(tmp_path, [(30, 1, 0.05, 0, 0)]), [(25, 16)], tmp_path, HALF)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert codes == [475]
+
+
 def test_reset_level_is_an_input(binary, tmp_path):
-    # A code is worth Cv (Vbe + alpha dVbe) / Cint = 0.325 V of vint, so starting 0.5 V off vth moves it by 1.5
-    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(25, 16), (25, 16)], tmp_path,
-                            "+integrator_reset_v=0.5")
+    # A code is worth Cv/Cint (Vbe + alpha dVbe) = 0.65 V of vintp - vintn, so starting 1 V off moves it by 1.5
+    result, codes = convert(binary, integrator_tables(tmp_path, [(30, 1, 0, 0, 1.0)]), [(25, 16), (25, 16)], tmp_path,
+                            HALF)
     assert codes == [474, 474]
-    result, codes = convert(binary, CASES / "model_tables_flat.txt", [(25, 16)], tmp_path, "+integrator_reset_v=-0.5")
+    result, codes = convert(binary, integrator_tables(tmp_path, [(30, 1, 0, 0, -1.0)]), [(25, 16)], tmp_path, HALF)
     assert codes == [471]
+
+
+@pytest.mark.parametrize("section", ["integrator 2\n-40 1 0 0 0\n105 1 0 0\n", "integrator 1\n30 1 0 zero 0\n",
+                                     "integrator 1\n30 1 0 0 0\nextra\n", "integrator 0\n", "readout 1\n",
+                                     "integrator 2\n105 1 0 0 0\n-40 1 0 0 0\n"])
+def test_a_garbled_integrator_table_fails(binary, tmp_path, section):
+    path = tmp_path / "tables.txt"
+    path.write_text((CASES / "model_tables_flat.txt").read_text() + section)
+    result, codes = convert(binary, path, [(25, 16)], tmp_path)
+    assert result.returncode != 0 or "conversions =" not in result.stdout
+    assert codes == []
 
 
 @pytest.fixture(scope="module")
