@@ -32,8 +32,8 @@ build/model/accuracy_tb_129.vvp: $(MODEL_SOURCES)
 	@mkdir -p build/model
 	iverilog -g2012 -Wall -Paccuracy_tb.CYCLES=129 -o $@ $(MODEL_SOURCES)
 
-# Accuracy of the typical part without mismatch, model fed from transistor block runs, and the reading
-# constants fitted to it (trim/reading.toml keeps them)
+# Accuracy of the typical part without mismatch, model fed from the transistor runs of the whole channel and
+# the comparator's block run, and the reading constants fitted to it (trim/reading.toml keeps them)
 accuracy: model
 	signoff sim $(CONFIG) accuracy --corner tt --samples 0 -j 1 --out build/accuracy_typical
 	$(PYTHON) benches/accuracy.py --fit build/accuracy_typical/spec/accuracy/tt/accuracy_tables.txt \

@@ -35,9 +35,9 @@ echo "cint $&cint_p $&cint_n"
 * PACKETS AT TRIM CODE 16, AT -40 AND 105 C
 * The model interpolates alpha and the integrator's figures linearly between the two ends.
 * rst_int holds bs at 0 through the reset cycle, so cycle 1 takes alpha*Cv and gives the reset level. From there
-* the loop chooses, and by cycle 6 it has taken both kinds, one kind twice in a row, and one pair of kinds at
-* two levels of vintp - vintn, at either end. Four of the steps of cycles 2 to 6 solve the integrator's gain,
-* the part of the previous packet that each step carries, its leak and its residue, and the fifth checks them.
+* the loop chooses, and by cycle 6 it has taken both kinds and one kind twice in a row, at either end. Three
+* of the steps of cycles 2 to 6 solve the integrator's gain, the part of the previous packet that each step
+* carries and its residue, and the other two check them.
 * Cycle k integrates after the clock rises at k - 0.73 us. Its bottom plates are read 2 ns before phi1e crosses
 * 90 % falling at the end of the phase 1 before, and 2 ns before phi2e does at the end of its phase 2. At the
 * crossing itself the opening feedback switches kick the summing nodes, and the plates follow them through

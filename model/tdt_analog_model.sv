@@ -24,16 +24,15 @@ module tdt_analog_model #(
     localparam int MAX_ALPHA_POINTS = 8;
     localparam int TRIM_CODES = 32;
     localparam int GAIN = 0;      // step over the ideal packet / Cint
-    localparam int LEAK = 1;      // share of vintp - vintn lost in every cycle
-    localparam int RESIDUE = 2;   // left on vintp - vintn by every cycle, V
-    localparam int RESET = 3;     // vintp - vintn left by rst_int, V
-    localparam int FIGURES = 4;
+    localparam int RESIDUE = 1;   // left on vintp - vintn by every cycle, V
+    localparam int RESET = 2;     // vintp - vintn left by rst_int, V
+    localparam int FIGURES = 3;
 
     // BLOCK RUN TABLES
     // Written by the accuracy bench from two ngspice runs of one mismatch sample: Vbe of QR1 and dVbe of QR1
     // and QR8 against temperature (core and front end), then from forced packets of the whole channel at a
     // few temperatures the effective alpha at every trim code, which carries the packets' settling, and the
-    // integrator's gain, leak, residue and reset level. The integrator table may be left out, for an ideal
+    // integrator's gain, residue and reset level. The integrator table may be left out, for an ideal
     // integrator. Cv/Cint and the comparator's offset come as plusargs; the parameters' defaults are an ideal
     // channel.
     int  readout_points;
@@ -61,7 +60,6 @@ module tdt_analog_model #(
         real   second;
 
         real   third;
-        real   fourth;
 
         cv_over_cint = CV_OVER_CINT;
         comparator_offset_v = COMPARATOR_OFFSET_V;
@@ -109,14 +107,13 @@ module tdt_analog_model #(
             if (label != "integrator" || integrator_points < 1 || integrator_points > MAX_ALPHA_POINTS)
                 $fatal(1, "tdt_analog_model: %0s has no integrator table after its alpha table", path);
             for (int point = 0; point < integrator_points; point++) begin
-                count = $fscanf(handle, "%f %f %f %f %f", celsius, first, second, third, fourth);
-                if (count != 5)
+                count = $fscanf(handle, "%f %f %f %f", celsius, first, second, third);
+                if (count != 4)
                     $fatal(1, "tdt_analog_model: integrator row %0d of %0s is garbled", point, path);
                 integrator_celsius[point] = celsius;
                 integrator_table[point * FIGURES + GAIN] = first;
-                integrator_table[point * FIGURES + LEAK] = second;
-                integrator_table[point * FIGURES + RESIDUE] = third;
-                integrator_table[point * FIGURES + RESET] = fourth;
+                integrator_table[point * FIGURES + RESIDUE] = second;
+                integrator_table[point * FIGURES + RESET] = third;
                 if (point > 0 && integrator_celsius[point] <= integrator_celsius[point - 1])
                     $fatal(1, "tdt_analog_model: integrator temperatures of %0s do not rise", path);
             end
@@ -163,8 +160,8 @@ module tdt_analog_model #(
                + weight * (alpha_table[upper * TRIM_CODES + code] - alpha_table[(upper - 1) * TRIM_CODES + code]);
     endfunction
 
-    // The integrator's gain, leak, residue and reset level are taken in temperature as alpha is: linear between
-    // the packet runs at -40 and 105 C, and held beyond them.
+    // The integrator's gain, residue and reset level are taken in temperature as alpha is: linear between the
+    // packet runs at -40 and 105 C, and held beyond them.
     function automatic real integrator_at(input real celsius, input int figure);
         int  upper;
         real weight;
@@ -221,7 +218,6 @@ module tdt_analog_model #(
     real  dvbe;
     real  alpha;
     real  gain;
-    real  leak;
     real  residue_v;
     real  reset_v;
     real  packet;
@@ -235,12 +231,10 @@ module tdt_analog_model #(
             dvbe = readout_at(temperature, 1'b1);
             alpha = alpha_at(temperature, int'(trim));
             gain = 1.0;
-            leak = 0.0;
             residue_v = 0.0;
             reset_v = 0.0;
             if (integrator_points > 0) begin
                 gain = integrator_at(temperature, GAIN);
-                leak = integrator_at(temperature, LEAK);
                 residue_v = integrator_at(temperature, RESIDUE);
                 reset_v = integrator_at(temperature, RESET);
             end
@@ -252,15 +246,16 @@ module tdt_analog_model #(
     // INTEGRATOR (tdt_integrator)
     // vdiff is vintp - vintn, and the packet is complete when the clock falls. Correlated double sampling takes
     // out the OTA's offset, and the switch charge and the strobe's kick arrive mostly as common mode, but every
-    // cycle leaves what the two sides do not share as a residue. The OTA's finite gain loses a share of vdiff in
-    // every cycle (leak). rst_int shorts both Cints, which leaves vdiff at the OTA's offset.
+    // cycle leaves what the two sides do not share as a residue. The residue holds the mean of what the OTA's
+    // finite gain loses of vdiff in every cycle too. rst_int shorts both Cints, which leaves vdiff at the OTA's
+    // offset.
     real vdiff;
 
     always @(negedge clk or posedge rst_int or negedge active)
         if (rst_int || !active)
             vdiff <= reset_v;
         else if (run_sync)
-            vdiff <= (1.0 - leak) * vdiff + gain * cv_over_cint * packet + residue_v;
+            vdiff <= vdiff + gain * cv_over_cint * packet + residue_v;
 
     // COMPARATOR (tdt_comparator)
     // The StrongARM decides on the strobe, and the SR latch holds bs until the next one. rst_int holds it at 0.

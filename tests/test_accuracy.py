@@ -32,27 +32,27 @@ def test_parse_known_log():
     assert results["cv"] == [[2.49985e-13, 2.49985e-13]]
     assert results["cint"] == [[1.49605e-12, 1.49605e-12]]
     assert results["transient"][1] == [105.0, 0.577654, 0.508737, 0.0]
-    assert results["packet"][1] == [-40.0, 2.0, 1.8, 9.09055e-09, -0.135374, 0.00010215, 0.827693, 0.827618,
-                                    -5.62002e-08, 0.827619, 0.785414, 0.785362, 0.827694, 2.01262e-06]
+    assert results["packet"][1] == [-40.0, 2.0, 1.8, -2.25095e-07, -0.135312, 0.0010564, 0.827694, 0.827613,
+                                    3.24667e-08, 0.827614, 0.785413, 0.785334, 0.827694, 2.25364e-06]
     assert [row[0] for row in results["alphacap"]] == [0, 1, 2, 4, 8, 16]
 
 
 def test_the_known_log_gives_the_tables_of_the_typical_part(monkeypatch):
-    # tt without mismatch: alpha 10.004 at -40 C and 10.001 at 105 C at trim code 16, the integrator's gain
-    # 0.998 and leak 3e-4 to 4e-4 at both ends, and its residue -74 uV at -40 C and +12 uV at 105 C
+    # tt without mismatch: alpha 10.003 at -40 C and 10.001 at 105 C at trim code 16, the integrator's gain
+    # 0.9985 and 0.9988, and its residue -57 uV at -40 C and +5 uV at 105 C
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     results = accuracy.parse_spice((CASES / "accuracy_spice.log").read_text())
     readout = accuracy.readout_table(results["readout"])
     cv = accuracy.read_cv(results)
     alphas_p, alphas_n = accuracy.alpha_capacitances(results["alphacap"], cv)
     alphas, integrator = accuracy.channel_tables(results, readout, alphas_p, alphas_n, cv, accuracy.read_cint(results))
-    assert [row[1][16] for row in alphas] == pytest.approx([10.0038, 10.0014], abs=2e-4)
+    assert [row[1][16] for row in alphas] == pytest.approx([10.0029, 10.0012], abs=1e-4)
     (cold, cold_fit), (hot, hot_fit) = integrator
     assert (cold, hot) == (-40, 105)
-    assert cold_fit["gain"] == pytest.approx(0.99834, abs=2e-5) and hot_fit["gain"] == pytest.approx(0.9985, abs=2e-5)
-    assert cold_fit["leak"] == pytest.approx(2.97e-4, abs=1e-6) and hot_fit["leak"] == pytest.approx(3.82e-4, abs=1e-6)
-    assert cold_fit["residue"] == pytest.approx(-74.3e-6, abs=0.2e-6)
-    assert hot_fit["residue"] == pytest.approx(11.9e-6, abs=0.2e-6)
+    assert cold_fit["gain"] == pytest.approx(0.99852, abs=1e-5) and hot_fit["gain"] == pytest.approx(0.99881, abs=1e-5)
+    assert cold_fit["residue"] == pytest.approx(-56.6e-6, abs=0.2e-6)
+    assert hot_fit["residue"] == pytest.approx(5.5e-6, abs=0.2e-6)
+    assert cold_fit["misfit"] < 10e-6 and hot_fit["misfit"] < 30e-6
 
 
 @pytest.mark.parametrize("line", ["Error: measure  stop  when(WHEN) : out of interval",
@@ -185,7 +185,7 @@ CAPS = (2.5e-12, 0.25e-12, 2.5e-12, 0.25e-12)
 CINT = 1.5e-12
 
 
-def packet_rows(vbe=VBE, dvbe=DVBE, shortfall=0.002, drift=-0.0008, gain=0.999, memory=-1e-3, leak=3e-4,
+def packet_rows(vbe=VBE, dvbe=DVBE, shortfall=0.002, drift=-0.0008, gain=0.999, memory=-1e-3, leak=0.0,
                 residue=-0.1e-3, reset=1.5e-3, cint=CINT, caps=CAPS, kinds=None, common=2e-3, wobble=0.0,
                 wobble_cycle=accuracy.PACKET_CYCLES):
     """The packet deck's rows of one temperature for a channel that follows the model's equations in a closed
@@ -298,7 +298,7 @@ def test_missing_or_repeated_cycles_fail():
         accuracy.read_packets(30, packet_rows() + [packet_rows()[3]], VBE, DVBE, 1.8)
 
 
-@pytest.mark.parametrize("common", [0.06, -0.06])
+@pytest.mark.parametrize("common", [0.16, -0.16])
 def test_outputs_off_their_common_mode_fail(common):
     with pytest.raises(accuracy.AccuracyError, match="off vcm"):
         packets(common=common)
@@ -312,23 +312,20 @@ def test_both_packets_are_needed():
 
 # INTEGRATOR
 def test_integrator_fit_known_answer():
-    # steps of gain 0.999 times the packet, less 1e-3 of the packet before, less 3e-4 of x, less 0.1 mV, from 1.5 mV:
-    # the model's gain is 0.998
+    # steps of gain 0.999 times the packet, less 1e-3 of the packet before, less 0.1 mV, from 1.5 mV: the model's
+    # gain is 0.998
     fit = accuracy.integrator_fit(30, packets(), CAPS, CINT)
     assert fit["gain"] == pytest.approx(0.998, rel=1e-9)
     assert fit["memory"] == pytest.approx(-1e-3, abs=1e-9)
-    assert fit["leak"] == pytest.approx(3e-4, abs=1e-9)
     assert fit["residue"] == pytest.approx(-0.1e-3, abs=1e-10)
     assert fit["reset"] == pytest.approx(1.5e-3, abs=1e-9)
     assert fit["misfit"] < 1e-9
 
 
 def test_integrator_fit_keeps_the_signs():
-    fit = accuracy.integrator_fit(30, packets(gain=1.05, memory=2e-3, leak=-1e-3, residue=0.3e-3, reset=-2e-3), CAPS,
-                                  CINT)
+    fit = accuracy.integrator_fit(30, packets(gain=1.05, memory=2e-3, residue=0.3e-3, reset=-2e-3), CAPS, CINT)
     assert fit["gain"] == pytest.approx(1.052, rel=1e-9)
     assert fit["memory"] == pytest.approx(2e-3, abs=1e-9)
-    assert fit["leak"] == pytest.approx(-1e-3, abs=1e-9)
     assert fit["residue"] == pytest.approx(0.3e-3, abs=1e-10)
     assert fit["reset"] == pytest.approx(-2e-3, abs=1e-9)
 
@@ -346,15 +343,22 @@ def test_the_held_plates_count_in_the_residue():
     assert still["residue"] == pytest.approx(drifting["residue"], abs=1e-10)
 
 
-@pytest.mark.parametrize("wobble", [50e-6, -50e-6])
+def test_the_leak_goes_into_the_residue():
+    # A leak of 3e-4 takes 3e-4 of x off every step. The steps start at x = 142, -132, 10, -264 and -122 mV, a
+    # mean of -73 mV, so the residue comes out near -0.1 mV + 22 uV, and the steps miss the fit by tens of uV.
+    fit = accuracy.integrator_fit(30, packets(leak=3e-4), CAPS, CINT)
+    assert fit["residue"] == pytest.approx(-0.1e-3 + 3e-4 * 0.073, abs=5e-6)
+    assert 5e-6 < fit["misfit"] < 50e-6
+
+
+@pytest.mark.parametrize("wobble", [200e-6, -200e-6])
 def test_a_step_off_the_fit_fails(wobble):
-    # Cycle 5 repeats cycle 3's pair of kinds at another level, so the fit of five steps to four unknowns sees a
-    # step there that is off; it spreads 50 uV over the steps and misses none by more than half of it. Four times
-    # that fails.
+    # Cycle 5 repeats cycle 3's pair of kinds, so the fit of five steps to three unknowns sees a step there that
+    # is off; it spreads 200 uV over the two and misses each by half. Twice that fails.
     fit = accuracy.integrator_fit(30, packets(wobble=wobble, wobble_cycle=5), CAPS, CINT)
-    assert 5e-6 < fit["misfit"] < 25e-6
+    assert fit["misfit"] == pytest.approx(100e-6, rel=0.01)
     with pytest.raises(accuracy.AccuracyError, match="miss the fit"):
-        accuracy.integrator_fit(30, packets(wobble=4 * wobble, wobble_cycle=5), CAPS, CINT)
+        accuracy.integrator_fit(30, packets(wobble=5 * wobble, wobble_cycle=5), CAPS, CINT)
 
 
 def test_the_single_step_of_a_kind_pair_is_not_checked():
@@ -370,19 +374,19 @@ def test_the_fit_needs_a_repeated_kind_and_a_step_to_spare():
     with pytest.raises(accuracy.AccuracyError, match="do not separate"):
         accuracy.integrator_fit(30, alternating, CAPS, CINT)
     with pytest.raises(accuracy.AccuracyError, match="do not separate"):
-        accuracy.integrator_fit(30, packets()[:5], CAPS, CINT)
+        accuracy.integrator_fit(30, packets()[:4], CAPS, CINT)
 
 
-@pytest.mark.parametrize("options", [{"gain": 0.5, "memory": 0}, {"memory": 0.02}, {"leak": 0.02}])
+@pytest.mark.parametrize("options", [{"gain": 0.5, "memory": 0}, {"memory": 0.02}])
 def test_an_integrator_far_from_its_design_fails(options):
     with pytest.raises(accuracy.AccuracyError, match="has gain"):
         accuracy.integrator_fit(30, packets(**options), CAPS, CINT)
 
 
-def tables(integrator=((-40.0, 0.998, 3e-4, -0.1e-3, 1.5e-3), (105.0, 0.999, 4e-4, -0.3e-3, 2e-3))):
+def tables(integrator=((-40.0, 0.998, -0.1e-3, 1.5e-3), (105.0, 0.999, -0.3e-3, 2e-3))):
     readout = accuracy.readout_table(running_readout())
     alphas = [(-40.0, [10.0 + 0.01 * code for code in range(32)]), (105.0, [10.5] * 32)]
-    fits = [(row[0], {"gain": row[1], "leak": row[2], "residue": row[3], "reset": row[4]}) for row in integrator]
+    fits = [(row[0], {"gain": row[1], "residue": row[2], "reset": row[3]}) for row in integrator]
     return readout, alphas, fits
 
 
@@ -394,9 +398,9 @@ def test_tables_round_trip(tmp_path):
     assert back_readout[3] == pytest.approx(readout[3])
     assert back_alphas[0][1][7] == pytest.approx(10.07)
     assert accuracy.alpha_at(back_alphas, 32.5, 0) == pytest.approx(10.25)
-    assert back_integrator[1] == pytest.approx((105.0, 0.999, 4e-4, -0.3e-3, 2e-3))
-    assert accuracy.integrator_at(back_integrator, 32.5) == pytest.approx((0.9985, 3.5e-4, -0.2e-3, 1.75e-3))
-    assert accuracy.integrator_at(back_integrator, -50) == pytest.approx((0.998, 3e-4, -0.1e-3, 1.5e-3))
+    assert back_integrator[1] == pytest.approx((105.0, 0.999, -0.3e-3, 2e-3))
+    assert accuracy.integrator_at(back_integrator, 32.5) == pytest.approx((0.9985, -0.2e-3, 1.75e-3))
+    assert accuracy.integrator_at(back_integrator, -50) == pytest.approx((0.998, -0.1e-3, 1.5e-3))
 
 
 @pytest.mark.parametrize("name", ["model_tables_garbled.txt", "model_tables_short.txt", "model_tables_flat.txt",
@@ -406,8 +410,8 @@ def test_garbled_or_short_tables_fail(name):
         accuracy.read_tables(CASES / name)
 
 
-@pytest.mark.parametrize("section", ["integrator 1\n30 1 0 0\n", "integrator 1\n30 1 0 0 0 0\n", "integrator 0\n",
-                                     "integrator 1\n30 1 0 x 0\n"])
+@pytest.mark.parametrize("section", ["integrator 1\n30 1 0\n", "integrator 1\n30 1 0 0 0\n", "integrator 0\n",
+                                     "integrator 1\n30 1 x 0\n"])
 def test_a_garbled_integrator_table_fails(tmp_path, section):
     path = tmp_path / "tables.txt"
     path.write_text((CASES / "model_tables_flat.txt").read_text() + section)
@@ -463,13 +467,13 @@ def test_a_code_that_falls_with_temperature_fails():
 
 
 # READING CONSTANTS
-def linear_tables(bow=0.0, residue=0.0, gain=1.0, leak=0.0):
+def linear_tables(bow=0.0, residue=0.0, gain=1.0):
     # alpha 10 and Vbe 0.7 V everywhere, dVbe chosen so that mu = (T + 280) / 700 + bow * ((T - 32.5) / 72.5)^2
     readout = []
     for celsius in range(-40, 106, 5):
         mu = (celsius + 280) / 700 + bow * ((celsius - 32.5) / 72.5) ** 2
         readout.append((float(celsius), 0.7, 0.7 * mu / (10 * (1 - mu))))
-    return readout, [(30.0, [10.0] * 32)], [(30.0, gain, leak, residue, 0.0)]
+    return readout, [(30.0, [10.0] * 32)], [(30.0, gain, residue, 0.0)]
 
 
 def test_fit_of_a_straight_density():
@@ -506,22 +510,12 @@ def test_fit_follows_a_residue_that_moves_with_temperature():
         mu = (celsius + 280) / 700
         readout.append((float(celsius), 0.7, (0.7 * mu - residue(celsius)) / (1 - mu) / 10))
     alphas = [(30.0, [10.0] * 32)]
-    integrator = [(-40.0, 1.0, 0.0, 0.0035, 0.0), (105.0, 1.0, 0.0, -0.0035, 0.0)]
+    integrator = [(-40.0, 1.0, 0.0035, 0.0), (105.0, 1.0, -0.0035, 0.0)]
     slope, offset, trim_reading, worst = accuracy.fit_reading(readout, alphas, integrator, 0.5)
     assert slope == pytest.approx(700, rel=1e-3)
     assert offset == pytest.approx(-280 - 0.5 * 700 / 1023, abs=0.2)
-    swapped = [(-40.0, 1.0, 0.0, -0.0035, 0.0), (105.0, 1.0, 0.0, 0.0035, 0.0)]
+    swapped = [(-40.0, 1.0, -0.0035, 0.0), (105.0, 1.0, 0.0035, 0.0)]
     assert accuracy.fit_reading(readout, alphas, swapped, 0.5)[0] < 650
-
-
-@pytest.mark.parametrize("leak, scale", [(0.02, 0.98), (-0.02, 1.02)])
-def test_fit_takes_the_integrator_leak(leak, scale):
-    # The leak takes leak * (alpha dVbe - Vbe) / 2 off the balance, the mean state times the leak. With
-    # Vbe + alpha dVbe = 0.7 / (1 - mu) that moves mu to (1 - leak) mu + leak / 2: a leak of 0.02 gives slope
-    # 700 / 0.98 and offset -280 - 7 / 0.98.
-    slope, offset, trim_reading, worst = accuracy.fit_reading(*linear_tables(leak=leak), 0.5)
-    assert slope == pytest.approx(700 / scale, rel=2e-4)
-    assert offset == pytest.approx(-280 - 350 * leak / scale - 0.5 * slope / 1023, abs=0.05)
 
 
 def test_fit_halves_a_bow():

@@ -84,10 +84,10 @@ def integrator_tables(tmp_path, rows):
     return path
 
 
-@pytest.mark.parametrize("rows, plusargs, code", [([(30, 1, 0, -0.01, 0)], [], 457),
-                                                  ([(30, 1, 0, 0.01, 0)], [], 488),
-                                                  ([(30, 1, 0, -0.005, 0)], ["+cv_over_cint=0.25"], 457),
-                                                  ([(30, 0.5, 0, -0.005, 0)], [], 457)])
+@pytest.mark.parametrize("rows, plusargs, code", [([(30, 1, -0.01, 0)], [], 457),
+                                                  ([(30, 1, 0.01, 0)], [], 488),
+                                                  ([(30, 1, -0.005, 0)], ["+cv_over_cint=0.25"], 457),
+                                                  ([(30, 0.5, -0.005, 0)], [], 457)])
 def test_integrator_residue_gain_and_cap_ratio_are_inputs(binary, tmp_path, rows, plusargs, code):
     result, codes = convert(binary, integrator_tables(tmp_path, rows), [(25, 16)], tmp_path, *(plusargs or [HALF]))
     assert result.returncode == 0, result.stdout + result.stderr
@@ -96,7 +96,7 @@ def test_integrator_residue_gain_and_cap_ratio_are_inputs(binary, tmp_path, rows
 
 def test_the_default_cap_ratio_is_the_designs(binary, tmp_path):
     # 0.5 pF of Cv over 1.5 pF of Cint: -10 mV is -30 mV on Cv, mu = 0.57 / 1.3 = 0.438462, 1023 mu = 448.55
-    result, codes = convert(binary, integrator_tables(tmp_path, [(30, 1, 0, -0.01, 0)]), [(25, 16)], tmp_path)
+    result, codes = convert(binary, integrator_tables(tmp_path, [(30, 1, -0.01, 0)]), [(25, 16)], tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert codes == [449]
 
@@ -104,7 +104,7 @@ def test_the_default_cap_ratio_is_the_designs(binary, tmp_path):
 def test_the_residue_is_interpolated_in_temperature(binary, tmp_path):
     # -10 mV at -40 C to +10 mV at 105 C: 0 at 32.5 C (code 473), -2.5 mV at 14.375 C, where
     # mu = (0.6 - 0.005) / 1.3 = 0.457692, 1023 mu = 468.22, code 469; held beyond the rows (-45 C, 110 C)
-    tables = integrator_tables(tmp_path, [(-40, 1, 0, -0.01, 0), (105, 1, 0, 0.01, 0)])
+    tables = integrator_tables(tmp_path, [(-40, 1, -0.01, 0), (105, 1, 0.01, 0)])
     result, codes = convert(binary, tables, [(-40, 16), (105, 16), (32.5, 16), (14.375, 16), (-45, 16), (110, 16)],
                             tmp_path, HALF)
     assert result.returncode == 0, result.stdout + result.stderr
@@ -115,33 +115,24 @@ def test_the_gain_is_interpolated_in_temperature(binary, tmp_path):
     # A residue of -5 mV over a gain of 0.5 at -40 C is -20 mV on Cv (code 457), over 1.5 at 105 C -6.67 mV
     # (mu = 0.593333 / 1.3 = 0.456410, 1023 mu = 466.91, code 467). At 32.5 C the gain is 1: code 457 + 8 = 465
     # from mu = (0.6 - 0.01) / 1.3 = 0.453846, 1023 mu = 464.28, code 465.
-    tables = integrator_tables(tmp_path, [(-40, 0.5, 0, -0.005, 0), (105, 1.5, 0, -0.005, 0)])
+    tables = integrator_tables(tmp_path, [(-40, 0.5, -0.005, 0), (105, 1.5, -0.005, 0)])
     result, codes = convert(binary, tables, [(-40, 16), (105, 16), (32.5, 16)], tmp_path, HALF)
     assert result.returncode == 0, result.stdout + result.stderr
     assert codes == [457, 467, 465]
 
 
-def test_the_leak_is_an_input(binary, tmp_path):
-    # vintp - vintn stays between the steps' ends, -0.35 and +0.3 V, so its mean is near -25 mV, and a leak of
-    # 0.05 takes -1.25 mV off it in every cycle, +2.5 mV on Cv: mu = 0.6025 / 1.3 = 0.463462, 1023 mu = 474.12,
-    # code 475. Much larger leaks bunch the state and leave that mean.
-    result, codes = convert(binary, integrator_tables(tmp_path, [(30, 1, 0.05, 0, 0)]), [(25, 16)], tmp_path, HALF)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert codes == [475]
-
-
 def test_reset_level_is_an_input(binary, tmp_path):
     # A code is worth Cv/Cint (Vbe + alpha dVbe) = 0.65 V of vintp - vintn, so starting 1 V off moves it by 1.5
-    result, codes = convert(binary, integrator_tables(tmp_path, [(30, 1, 0, 0, 1.0)]), [(25, 16), (25, 16)], tmp_path,
+    result, codes = convert(binary, integrator_tables(tmp_path, [(30, 1, 0, 1.0)]), [(25, 16), (25, 16)], tmp_path,
                             HALF)
     assert codes == [474, 474]
-    result, codes = convert(binary, integrator_tables(tmp_path, [(30, 1, 0, 0, -1.0)]), [(25, 16)], tmp_path, HALF)
+    result, codes = convert(binary, integrator_tables(tmp_path, [(30, 1, 0, -1.0)]), [(25, 16)], tmp_path, HALF)
     assert codes == [471]
 
 
-@pytest.mark.parametrize("section", ["integrator 2\n-40 1 0 0 0\n105 1 0 0\n", "integrator 1\n30 1 0 zero 0\n",
-                                     "integrator 1\n30 1 0 0 0\nextra\n", "integrator 0\n", "readout 1\n",
-                                     "integrator 2\n105 1 0 0 0\n-40 1 0 0 0\n"])
+@pytest.mark.parametrize("section", ["integrator 2\n-40 1 0 0\n105 1 0\n", "integrator 1\n30 1 zero 0\n",
+                                     "integrator 1\n30 1 0 0\nextra\n", "integrator 0\n", "readout 1\n",
+                                     "integrator 2\n105 1 0 0\n-40 1 0 0\n"])
 def test_a_garbled_integrator_table_fails(binary, tmp_path, section):
     path = tmp_path / "tables.txt"
     path.write_text((CASES / "model_tables_flat.txt").read_text() + section)
