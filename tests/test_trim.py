@@ -88,13 +88,13 @@ def test_a_garbled_or_missing_reading_fails(arguments):
     assert result.stdout == ""
 
 
-# The committed constants: the trim aims at density (29.711 + 277.976 - 0.344) / 703.85 = 0.436660, x = 0.775127.
+# The committed constants: the trim aims at density (29.707 + 277.969 - 0.344) / 703.84 = 0.436651, x = 0.775097.
 COMMITTED = [
     # code, trim used, trim code
-    (447, 16, 16),  # the typical part at 30 C: x = 446.5/576.5 = 0.774501, ratio 1.000808, exact 16.281
-    (458, 15, 0),   # x = 457.5/565.5 = 0.809019, ratio 0.958107, scale 0.955348, exact 0.496, just below a step
-    (455, 13, 3),   # x = 454.5/568.5 = 0.799472, ratio 0.969548, scale 0.961171, exact 2.518, just above one
-    (447, 31, 31),  # scale 1.000808 * 1.0432 = 1.044043, exact 31.293
+    (447, 16, 16),  # the typical part at 30 C: x = 446.5/576.5 = 0.774501, ratio 1.000769, exact 16.267
+    (458, 15, 0),   # x = 457.5/565.5 = 0.809019, ratio 0.958071, scale 0.955311, exact 0.483, just below a step
+    (455, 13, 3),   # x = 454.5/568.5 = 0.799472, ratio 0.969511, scale 0.961134, exact 2.505, just above one
+    (447, 31, 31),  # scale 1.000769 * 1.0432 = 1.044002, exact 31.279
 ]
 
 
@@ -105,7 +105,7 @@ def test_known_answers_of_the_committed_constants(code, used, expected):
 
 @pytest.mark.parametrize("code", [436, 460])
 def test_the_committed_constants_refuse_a_trim_outside_the_span(code):
-    # 436 at trim 16 needs 31.856, 460 needs -1.165
+    # 436 at trim 16 needs 31.842, 460 needs -1.178
     with pytest.raises(trim.TrimError, match="outside 0 to 31"):
         trim.trim_code(code, 16, trim.load_reading())
 
