@@ -2,67 +2,119 @@
 
 ## Design
 
-The model steps vint by gain * (Cv/Cint) * packet + residue in every cycle, starting from the level that
-rst_int leaves, and the comparator decides against its own offset. Both benches that use the model
-(accuracy and agreement) take these figures from two short block runs at their own corner and sample,
-in benches/block_runs.py:
+The model steps the differential state x = vintp - vintn once a cycle,
 
-- The integrator run holds tdt_integrator, tdt_phases and tdt_comparator as the load on vint, with a
-  stand-in front end made of the front end's caps and switches on two emitter sources behind 6.5 kOhm.
-  After one reset cycle it forces alpha*Cv, no packet, Cv and no packet. In a cycle without a packet
-  alpha*Cv still moves from e1 to e8, with e8 held at the level of e1. vint - vth is read just before
-  each strobe and every packet's charge from its bottom plates. The gain comes from the Cv packet, the
-  residue is the mean of the two cycles without a packet (one after a decision of 1, one after a 0), and
-  the reset level is what is left of cycle 1.
-- The comparator run bisects the input difference of tdt_comparator alone, around vdd/3 through 1 kOhm,
-  with one strobe a run. Both limits of 50 mV are tried first, and twelve halvings leave 24 uV.
+    x(k) = x(k-1) + gain * (Cv/Cint) * packet(k) + residue
 
-Cv/Cint comes from Cv of the front end in the accuracy deck over Cint of the integrator run.
+from the level that rst_int leaves, and the comparator decides x against its own offset. The packet is
+-Vbe or alpha*dVbe in volts on the Cv of both halves, and Cv/Cint is the sum of both halves' Cv over the
+mean of the two Cints (0.334 at tt). The gain, the residue and the reset level come from the accuracy
+deck's own packet runs at -40 and 105 C, and the model takes them linearly in temperature between the two,
+as it takes alpha. The comparator's offset comes from its own block run (benches/block_runs.py).
+
+The packet deck (benches/accuracy_packets.sp) runs tdt_core, tdt_frontend, tdt_integrator, tdt_phases
+and tdt_comparator of the sample, with the comparator closing the loop, for six cycles after the reset
+cycle at each temperature. At every strobe it reads x and bs, and at the ends of each cycle's phases the
+bottom plates of both halves, which give each packet's differential charge u (over Cint). The steps of
+cycles 2 to 6 are fitted by least squares to
+
+    x(k) - x(k-1) = g * u(k) + m * u(k-1) + r
+
+and the two steps beyond the three unknowns must lie within 200 uV of the fit. m is the part of the
+previous packet that each step carries. Over a conversion the previous packets add up to the packets
+themselves but for the first and the last, so the model's gain is g + m and its residue is r. The loop
+chooses the packets, so each step follows the decision that chooses it in a conversion. By cycle 6 the
+loop has taken both kinds and one kind twice in a row at both ends (alpha, Cv, alpha, Cv, alpha, alpha at
+-40 C and alpha, Cv, Cv, alpha, Cv, alpha at 105 C at tt), which m needs.
+
+The comparator run bisects the input difference of tdt_comparator alone, both inputs around vdd/3 (the
+common mode that the CMFB holds) through 1 kOhm, with one strobe a run.
 
 ## Figures without mismatch
 
-From `signoff sim signoff/tokdietherm.toml accuracy --corner C --samples 0` at each corner, with the
-extracted core and the other blocks' schematics:
+`make accuracy` on commit 6a0e3a1's tree (tt, 27 C, no mismatch, extracted core and the other blocks'
+schematics):
 
-| Corner | Gain | Residue (mean, after 1, after 0) | Reset level | Comparator offset | Block runs |
-|---|---|---|---|---|---|
-| tt, 27 C | 0.99889 | -0.760, -0.704, -0.816 mV | 1.486 mV | -0.037 mV | 16 to 19 s |
-| ss_cold, -40 C | 0.99801 | -0.455, -0.406, -0.504 mV | 0.854 mV | -0.012 mV | 19 s |
-| ff_hot, 105 C | 0.99891 | -1.273, -1.257, -1.289 mV | 2.315 mV | -0.037 mV | 20 s |
+| Figure | -40 C | 105 C |
+|---|---|---|
+| Gain g + m | 0.99852 | 0.99881 |
+| Memory m | -6.9e-4 | -7.2e-4 |
+| Residue r | -56.6 uV | +5.5 uV |
+| Reset level | 0.20 mV | 0.18 mV |
+| Largest step off the fit | 4.6 uV | 24 uV |
+| Output common mode against vcm | within 3.7 mV | within 3.6 mV |
 
-The residue matters, the rest hardly does. -0.76 mV is -3.04 mV in the units of the packets, which
-takes 0.0024 off the density and about 1.7 C off an untrimmed reading at tt. A gain 0.1 % short of 1
-only scales vint, and the reset level and comparator offset only move the start of the loop.
+The comparator's offset is -0.037 mV. A residue of -57 uV is -170 uV on Cv, 1.3e-4 of density or 0.1 C,
+against -0.76 mV a cycle (1.7 C) in the single-ended design. The reading constants in trim/reading.toml
+come from these tables (slope 703.84 C, offset -277.9691 C, trim reading 29.707 C), and the typical part
+then reads within 0.66 C untrimmed and trimmed, at trim code 16.
+
+## Repeatability and settings
+
+The deck runs at reltol 1e-4 with trtol 2 and steps of up to 10 ns in the quiet parts of a cycle. Runs at
+temperatures 0.05 C apart, at tt with signoff's ngspice settings:
+
+| Setting | Residue at -40 C | Residue at 105 C | Packet deck, 4 temperatures, 6 cycles |
+|---|---|---|---|
+| trtol 7 | scattered, leak of a four-term fit off by a factor of 3 | scattered | 166 s |
+| trtol 4 | -69 and -84 uV | | 199 s |
+| trtol 2 | -74.3 and -73.1 uV | +11.9 and +11.2 uV | 216 s |
+| trtol 1 | -73.9 and -75.7 uV | +12.8 and +11.6 uV | 264 s |
+
+These were taken with the four-term fit described below, before the leak was folded into the residue. A
+run at reltol 1e-5 with 2 ns steps agreed with trtol 1 within 3 uV. chgtol 1e-13 took a third off the
+time but scattered the residue by 40 uV, so the kit's default stays.
+
+## With mismatch
+
+`signoff sim signoff/tokdietherm.toml accuracy --corner ss_cold,ff_hot --samples 4 -j 2`:
+
+| Run | Trimmed | Untrimmed | Residue -40 C, 105 C | Largest step off the fit | Common mode | Comparator offset |
+|---|---|---|---|---|---|---|
+| ss_cold 1 | 1.27 C | 2.03 C | -63, -9 uV | 41 uV | down to -35 mV | -7.5 mV |
+| ss_cold 2 | 1.33 C | 3.39 C | -78, -13 uV | 65 uV | down to -13 mV | -7.3 mV |
+| ss_cold 3 | 1.30 C | 3.31 C | -89, -4 uV | 3 uV | within 10 mV | +2.9 mV |
+| ss_cold 4 | 1.00 C | 1.83 C | -42, +20 uV | 118 uV | down to -93 mV | -6.2 mV |
+| ff_hot 1 | 0.79 C | 2.34 C | -74, -25 uV | 42 uV | down to -11 mV | -9.4 mV |
+| ff_hot 2 | 1.05 C | 1.50 C | -86, +6 uV | 38 uV | within 14 mV | -7.8 mV |
 
 ## What went wrong on the way
 
-- The first stand-in switch from e1 to the Cv plate had its body on the e1 side. With the plate at vss in
-  phase 1 its body diode was forward biased and pulled e1 38 mV low, so every cycle without a packet took
-  a packet of 95 mV on vint. The stand-in now uses the front end's own arrangement, body on the cap side.
-- Without a reset cycle after the operating point, the residue after a decision of 1 came out 0.18 mV
-  smaller and the gain 0.1 % higher while vcm settled. One, two and three reset cycles agreed within
-  0.01 mV, so the run keeps one.
-- At ngspice's default trtol of 7 the residue scattered by 0.2 mV between runs whose emitter levels
-  differed by a rounding of 0.5 uV. With trtol 1 it agreed with reltol 1e-5 within 3 uV, and a 2 ns
-  maximum step with a 10 ns one within 6 uV, in about the run time of the default.
-- The two runs take 16 to 20 s on one thread of this machine while it was loaded, about a seventh of an
-  accuracy sample. The integrator run is 13 to 15 s of it, about 3 s for each microsecond of the phases.
+- The first fit took a gain and a residue from four cycles, alpha, Cv, alpha, Cv, forced at each end. It
+  solved, but in a closed loop at 105 C its steps missed it by 258 uV. Twelve closed-loop cycles at each
+  end showed why: each step also carries about -1e-3 of the previous packet, so a Cv after a Cv steps
+  0.45 mV more than a Cv after an alpha*Cv, and the OTA loses about 3e-4 of x a cycle. With both terms
+  the twelve steps fitted within 7 uV. The residue of the two-term fit was off by up to 136 uV, so the
+  memory term stays in the fit.
+- A four-term fit (with the leak) held the typical runs within 2 uV, but with mismatch at ss_cold it gave a
+  leak ten times its neighbours' at one sample, and left 40 to 120 uV where the steps bend with x. Mismatch
+  turns the output common mode, which moves with x (93 mV at x = -0.27 V in ss_cold sample 4), into a
+  differential error. The three-term fit keeps the leak's mean in the residue, because the closed loop's
+  steps sample the loop's own states. Against a fit that carries the leak and a square term in x, it
+  gives the same density within 0.013 C in every run above but one, where that fit was itself
+  ill-conditioned.
+- Runs of the decks with ngspice alone did not repeat those under signoff by about 10 uV of residue:
+  signoff sets SPICE_USERINIT_DIR to a .spiceinit with `ngbehavior=hsa`. Studies of the decks must run
+  with the same setting.
+- The first common-mode check allowed 50 mV off vcm. Mismatch at ss_cold and ff_hot took the outputs 71
+  and 93 mV below it, so the check now only catches a common-mode loop that has let go (0.15 V), and the
+  worst figure is printed as common_error_m40c_mv and common_error_105c_mv.
+
+## Cost
+
+Six cycles at two temperatures cost more than the single-ended deck's three cycles at trtol 7. On this
+machine with other runs beside it, run by run at the same time and load, the typical accuracy run took
+94 s on the tree before this change (readout 22 s, packets 51 s, integrator block run 19 s, comparator
+3 s, model 14 s) and 127 s after it (readout 10 s, packets 104 s, comparator 3 s, model 9 s). The readout
+sweep now takes points 14.5 C apart, which halves it; a line between two points misses the curve of Vbe
+by 25 uV at most, 0.006 C. Five cycles would solve the three unknowns with one step to spare at 105 C but
+not at -40 C, where the loop first takes a kind twice in a row at cycle 6.
 
 ## Open points
 
-- The residue depends on temperature. The integrator run at tt with the header's temperature set to -40
-  and 105 C, outside signoff, gave -0.609 and -0.962 mV, against -0.760 mV at 27 C.
-  The model holds the corner's own value over the whole sweep, so at tt it misses about 0.3 C at -40 C
-  and 0.45 C at 105 C. A table of the residue at -40, 30 and 105 C, as for alpha, would cost two more
-  integrator runs (about 30 s) in each accuracy sample.
-- trim/reading.toml was first fitted to the model with an ideal integrator. `make accuracy`, which now passes
-  the block runs' plusargs to the fit, gives slope_c = 705.04, offset_c = -276.9293 and trim_reading_c =
-  29.703. With the committed constants the accuracy bench at tt reads 2.36 C untrimmed and 0.85 C trimmed.
-  With the refitted ones the same tables and plusargs give 0.66 C untrimmed and trim code 16, in a run of
-  the model outside the bench. These are now the constants in trim/reading.toml, and the accuracy
-  bench at tt without mismatch (`signoff sim signoff/tokdietherm.toml accuracy --corner tt --samples 0`)
-  reads 0.66 C untrimmed and trimmed, at trim code 16, in a run of 105 s.
-- The integrator run copies the front end (its caps, switches and switch logic, with alpha*Cv and the
-  16 trim units of code 16 merged into one cap) and biases the OTA from a stand-in mirror, so a change to
-  tdt_frontend or tdt_core does not reach it. Design review M3 holds the plan to take these figures from
-  the accuracy deck's own packet runs instead.
+- The check covers the pair of kinds that the loop takes twice. The one step of a kind after the same
+  kind sets the memory alone, and an error there is taken in without a trace.
+- The leak's mean is taken at the states that five steps visit, not over a conversion. With leaks of 6e-5
+  to 5e-4 that is a few uV of residue.
+- The output common mode moves with x under mismatch by up to 93 mV at ss_cold, which reaches the
+  lowest-output row of the conversion and, through the halves' mismatch, the steps.
