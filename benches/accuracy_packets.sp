@@ -16,9 +16,9 @@ cwbs bs 0 5f $ wire estimate
 * the other state, and the comparator's decision came out wrong for inputs up to 180 mV. 1e-4 keeps every
 * decision. KLU takes a tenth off the transients. The operating point of the whole channel needs gmin stepping
 * at every temperature, so noopiter starts there instead of first trying Newton alone.
-* At the default trtol of 7 the integrator's leak scattered by a factor of 3 between runs 0.05 C apart at tt,
-* and its residue by 15 uV at trtol 4. At trtol 2 the figures repeat within 2 uV and 3e-5 of leak, as at
-* trtol 1, for a fifth less time. Steps of up to 10 ns in the quiet parts moved them by no more than that.
+* At the default trtol of 7 the integrator's figures scattered between runs 0.05 C apart at tt, and its residue
+* by 15 uV at trtol 4. At trtol 2 it repeats within 2 uV, as at trtol 1, for a fifth less time. Steps of up to
+* 10 ns in the quiet parts of a cycle moved it by no more than that.
 .option reltol=1e-4 trtol=2 klu noopiter
 
 .control

@@ -53,3 +53,11 @@ to 7, so the risk applies to it from then on (doc/notes/ci_time_limit.md).
 
 A later change measured the costs and made the accuracy run cheaper without trtol 1 in the packet runs
 (doc/notes/ci_time_limit.md); M3's closed loop has not been brought back on top of it.
+
+## Later
+
+Design review M3 is closed on the differential channel by the same idea with a different fit. The packet
+deck now runs the loop closed for six cycles at -40 and 105 C at trtol 2, and fits a gain, the part of the
+previous packet that each step carries, and a residue, with two steps to spare (model_block_runs.md). The
+stand-in integrator run and benches/block_runs_integrator.sp are gone. The typical accuracy run costs
+about 1.35 times the single-ended one at the same load.

@@ -32,8 +32,8 @@ common mode that the CMFB holds) through 1 kOhm, with one strobe a run.
 
 ## Figures without mismatch
 
-`make accuracy` on commit 6a0e3a1's tree (tt, 27 C, no mismatch, extracted core and the other blocks'
-schematics):
+`make accuracy` on the tree of commit 335fade (2026-12-26, this machine's 8 cores with other runs beside
+it; tt, 27 C, no mismatch, extracted core and the other blocks' schematics):
 
 | Figure | -40 C | 105 C |
 |---|---|---|
@@ -67,7 +67,8 @@ time but scattered the residue by 40 uV, so the kit's default stays.
 
 ## With mismatch
 
-`signoff sim signoff/tokdietherm.toml accuracy --corner ss_cold,ff_hot --samples 4 -j 2`:
+`signoff sim signoff/tokdietherm.toml accuracy --corner ss_cold,ff_hot --samples 4 -j 2` on the tree of
+commit d21054e (2026-12-26, 8 cores, other runs beside it), 107 to 163 s a run:
 
 | Run | Trimmed | Untrimmed | Residue -40 C, 105 C | Largest step off the fit | Common mode | Comparator offset |
 |---|---|---|---|---|---|---|
@@ -77,6 +78,12 @@ time but scattered the residue by 40 uV, so the kit's default stays.
 | ss_cold 4 | 1.00 C | 1.83 C | -42, +20 uV | 118 uV | down to -93 mV | -6.2 mV |
 | ff_hot 1 | 0.79 C | 2.34 C | -74, -25 uV | 42 uV | down to -11 mV | -9.4 mV |
 | ff_hot 2 | 1.05 C | 1.50 C | -86, +6 uV | 38 uV | within 14 mV | -7.8 mV |
+| ff_hot 3 | 0.99 C | 1.44 C | -66, +19 uV | 16 uV | up to +28 mV | +0.7 mV |
+| ff_hot 4 | 0.97 C | 2.65 C | -30, +36 uV | 44 uV | down to -71 mV | -8.4 mV |
+
+The worst trimmed figure, 1.33 C, is within the specification's 3.0 C and the stretch row's 2.0 C. The
+single-ended design's worst over 72 runs was 1.77 C; these eight are not the 24 samples of each corner that
+the rows take.
 
 ## What went wrong on the way
 
