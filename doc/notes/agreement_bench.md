@@ -25,6 +25,19 @@ The two bitstreams are the same for the first 36 decisions and then run out of p
 decisions differing with the same count of ones. The model's continuous density at 27 C is 55.06 / 128
 with the integrator's residue and 55.37 / 128 without it, so both give a count of 56 there.
 
+## Differential channel
+
+`signoff sim signoff/tokdietherm.toml agreement --corner tt` on the tree of commit 2de128a (2026-12-26, 8 cores,
+other runs beside it), with the model's integrator figures from the closed-loop packet runs at -40 and 105 C
+taken to 27 C:
+
+| Figure | Value |
+|---|---|
+| code_transistors, density_transistors | 56, 0.4375 |
+| code_model, density_model | 56, 0.4375 |
+| density_delta | 0 (the specification's limit is 0.016) |
+| Run time | 12.2 min, of which the transistor conversion took 10.5 min and the model with its runs 1.7 min |
+
 ## Buffer missing from the cell netlist
 
 ### What failed
