@@ -17,8 +17,8 @@ cwbs bs 0 5f $ wire estimate
 * decision. KLU takes a tenth off the transients. The operating point of the whole channel needs gmin stepping
 * at every temperature, so noopiter starts there instead of first trying Newton alone.
 * At the default trtol of 7 the integrator's figures scattered between runs 0.05 C apart at tt, and its residue
-* by 15 uV at trtol 4. At trtol 2 it repeats within 2 uV, as at trtol 1, for a fifth less time. Steps of up to
-* 10 ns in the quiet parts of a cycle moved it by no more than that.
+* by 15 uV at trtol 4. At trtol 2 it repeated within 2 uV, as at trtol 1, for a fifth less time (with a fit that
+* also took a leak term). Steps of up to 10 ns in the quiet parts of a cycle moved it by no more than that.
 .option reltol=1e-4 trtol=2 klu noopiter
 
 .control
