@@ -32,7 +32,7 @@ common mode that the CMFB holds) through 1 kOhm, with one strobe a run.
 
 ## Figures without mismatch
 
-`make accuracy` on the tree of commit 335fade (2026-12-26, this machine's 8 cores with other runs beside
+`make accuracy` on the tree of commit 335fade (2026-12-26, an 8-core machine with other runs beside
 it; tt, 27 C, no mismatch, extracted core and the other blocks' schematics):
 
 | Figure | -40 C | 105 C |
