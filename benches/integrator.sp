@@ -129,6 +129,7 @@ let dcv=vector(npk+1)
 let dacv=vector(npk+1)
 let swlow=vector(npk+1)
 let swhigh=vector(npk+1)
+let cmerr=vector(npk+1)
 let vref[0]=vdiff[floor(3495e-9/tstep)]
 let k=0
 while k < npk
@@ -145,6 +146,7 @@ while k < npk
   let swn=v(vintn)[iend]-v(vcm)[iend]
   let swlow[k]=min(swp,swn)
   let swhigh[k]=max(swp,swn)
+  let cmerr[k]=(v(vintp)[ipre]+v(vintn)[ipre])/2-v(vcm)[ipre]
   let vref[k+1]=vend[k]
   let k=k+1
 end
@@ -201,6 +203,22 @@ let kick_residue_mv=1000*kickmax
 let vint_low_mv=1000*vecmin(swlow[0,npk-1])
 let vint_high_mv=1000*vecmax(swhigh[0,npk-1])
 
+* COMMON MODE AT THE WIDEST STATE
+* Output common mode against vcm 5 ns before the strobe, where each packet has settled, at the packet end with the
+* largest |vintp - vintn|. Through the halves' mismatch a common mode that follows the state bends the steps, and
+* the common-mode feedback works hardest at the widest state.
+let kwide=0
+let k=1
+while k < npk
+  if abs(vend[k]) > abs(vend[kwide])
+    let kwide=k
+  end
+  let k=k+1
+end
+let wide_state_mv=1000*vend[kwide]
+let cm_error_wide_mv=1000*cmerr[kwide]
+let cm_error_worst_mv=1000*vecmax(abs(cmerr[0,npk-1]))
+
 * LOWEST OUTPUT, SLEWING INCLUDED
 let i1=floor(3495e-9/tstep)
 let i2=floor(12e-6/tstep)
@@ -212,5 +230,6 @@ let idd_ua=-1e6*mean(i(vdda)[i1,i2])
 let idd_cmp_ua=-1e6*mean(i(vddc)[i1,i2])
 print step_cv_mv ideal_cv_mv step_acv_mv ideal_acv_mv gain_error_pct offset_mv step_error_mv settle_error_ppm kick_residue_mv
 print vint_low_mv vint_high_mv vout_min_mv idd_ua idd_cmp_ua
+print wide_state_mv cm_error_wide_mv cm_error_worst_mv
 .endc
 .end

@@ -29,3 +29,9 @@ At ss_cold the common-mode feedback did not work at all and the outputs sat 90 m
   0.15 V of Vsd at ss_cold. The tail's own Vds is the error that remains.
 
 ota_loop now gives cm_error_mv of 1.2 mV at tt, -3.8 mV at ss_cold and 3.2 mV at ff_hot.
+
+## Later
+
+The two sense pairs switched over at the integrator's full swing, so the common mode followed the
+differential state. They were replaced by followers, a resistive average and a high-gain error
+amplifier (doc/notes/ota_common_mode_swing.md).
