@@ -7,7 +7,14 @@ tokdietherm supply sensitivity: core, front end, integrator and comparator in th
 .include ../spice/tdt_integrator.spice
 
 .param vsupply=1.8
-.param tstop=26u
+
+* RUN LENGTH
+* rst_int is released 2.2 us after en, once the core has woken, and the figure takes 14 steps from the second
+* integrating cycle on. Fewer steps scatter the figure by more than a few hundredths of a degree, because each step
+* depends a little on the state and on the packet before it (doc/notes/supply_bench_length.md).
+.param trun=0.2u
+.param trst=2.2u
+.param tstop=17u
 
 * SUPPLY
 * Everything here follows vsupply, which the control section steps by alterparam.
@@ -16,8 +23,8 @@ vdda vdda 0 {vsupply}
 * PIN DRIVERS
 vclk clk_src 0 pulse(0 {vsupply} 0 1n 1n 499n 1u)
 ven en_src 0 {vsupply}
-vrun run_src 0 pwl(0 0 1.2u 0 {1.2u+1n} {vsupply})
-vrst rst_src 0 pwl(0 {vsupply} 3.2u {vsupply} {3.2u+1n} 0)
+vrun run_src 0 pwl(0 0 {trun} 0 {trun+1n} {vsupply})
+vrst rst_src 0 pwl(0 {vsupply} {trst} {vsupply} {trst+1n} 0)
 vlow low_src 0 0
 rclk clk_src clk_in 50
 xbclk clk_in 0 0 vdda vdda clk sky130_fd_sc_hd__buf_4
