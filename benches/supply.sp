@@ -48,7 +48,7 @@ xph vdda 0 en clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe tdt
 xcmp vdda 0 en strobe vintp vintn rst_int bs tdt_comparator
 cwbs bs 0 5f $ wire estimate
 
-.save v(phi2) v(vintp) v(vintn) i(viro1)
+.save v(phi2) v(rst_int) v(vintp) v(vintn) i(viro1)
 * The StrongARM and SR latches are bistable: at the default reltol of 1e-3 a long time step let Newton land in
 * the other state, and the comparator's decision came out wrong for inputs up to 180 mV. 1e-4 keeps every decision.
 .option reltol=1e-4
@@ -61,11 +61,11 @@ set wr_precision = 9
 alterparam vsupply = 1.62
 reset
 run
-wrdata supply_low.txt v(phi2) v(vintp) v(vintn) i(viro1)
+wrdata supply_low.txt v(phi2) v(rst_int) v(vintp) v(vintn) i(viro1)
 alterparam vsupply = 1.98
 reset
 run
-wrdata supply_high.txt v(phi2) v(vintp) v(vintn) i(viro1)
+wrdata supply_high.txt v(phi2) v(rst_int) v(vintp) v(vintn) i(viro1)
 .endc
 
 .end

@@ -7,25 +7,39 @@ import numpy as np
 
 from conversion_figures import READING_SLOPE_C, FigureError, edges, read_waveforms
 
-COLUMNS = ["phi2", "vintp", "vintn", "iro1"]
+COLUMNS = ["phi2", "rst_int", "vintp", "vintn", "iro1"]
 SAMPLE_LEAD = 60e-9
 
 
-def phase_ends(waves, vdd, skip):
+def release(waves, vdd):
+    """Instant at which rst_int falls and the integrator starts."""
+    falls = edges(waves["time"], waves["rst_int"], vdd / 2, False)
+    if len(falls) == 0:
+        raise FigureError("rst_int never fell")
+    return falls[0]
+
+
+def phase_ends(waves, vdd):
+    """Ends of phi2, from the one that closes the packet in which rst_int falls.
+
+    The phase generator gives one phase at power-up in some runs, before run rises, so the phases are counted
+    from the release of rst_int and not from the first edge."""
     ends = edges(waves["time"], waves["phi2"], vdd / 2, False)
-    if len(ends) < skip + 4:
+    ends = ends[ends > release(waves, vdd)]
+    if len(ends) < 5:
         raise FigureError(f"only {len(ends)} integrating phases")
     return ends
 
 
-def packet_density(waves, vdd, skip=2):
+def packet_density(waves, vdd):
     """Density that the sampled packets would balance at: alpha packet over the sum of both packets."""
     time = waves["time"]
-    ends = phase_ends(waves, vdd, skip)
+    ends = phase_ends(waves, vdd)
     # Read 60 ns before phi2 opens, which is before the strobe and before phi2e opens Cint, so
-    # each difference holds exactly one cycle of charge, injection and kick included.
+    # each difference holds exactly one cycle of charge, injection and kick included. The first
+    # difference is the second packet, since rst_int falls inside the first.
     held = np.interp(ends - SAMPLE_LEAD, time, waves["vintp"] - waves["vintn"])
-    steps = np.diff(held)[skip:]
+    steps = np.diff(held)
     up, down = steps[steps > 0], -steps[steps < 0]
     if len(up) < 2 or len(down) < 2:
         raise FigureError(f"{len(up)} rising and {len(down)} falling steps; bs did not alternate")
@@ -34,11 +48,11 @@ def packet_density(waves, vdd, skip=2):
     return float(np.mean(up) / (np.mean(up) + np.mean(down)))
 
 
-def readout_current(waves, vdd, skip=2):
+def readout_current(waves, vdd):
     """Mean current into QR1's emitter over whole cycles, from the same phases as the density."""
     time = waves["time"]
-    ends = phase_ends(waves, vdd, skip)
-    start, stop = ends[skip], ends[-1]
+    ends = phase_ends(waves, vdd)
+    start, stop = ends[0], ends[-1]
     inside = (time > start) & (time < stop)
     grid = np.concatenate([[start], time[inside], [stop]])
     current = np.interp(grid, time, waves["iro1"])
@@ -49,11 +63,8 @@ def readout_current(waves, vdd, skip=2):
 
 
 def output_floor(waves, vdd):
-    """Lowest voltage of either output from the first integrating phase on, slewing included."""
-    starts = edges(waves["time"], waves["phi2"], vdd / 2, True)
-    if len(starts) == 0:
-        raise FigureError("phi2 never closed")
-    after = waves["time"] >= starts[0]
+    """Lowest voltage of either output from the release of rst_int on, slewing included."""
+    after = waves["time"] >= release(waves, vdd)
     return float(min(waves["vintp"][after].min(), waves["vintn"][after].min()))
 
 

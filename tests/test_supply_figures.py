@@ -11,21 +11,22 @@ import supply_figures  # noqa: E402
 from conversion_figures import FigureError  # noqa: E402
 
 
-def stepping(up, down, cycles=10, vdd=1.8, current=4e-6, vcm=0.6):
+def stepping(up, down, cycles=10, vdd=1.8, current=4e-6, vcm=0.6, release=1.2e-6):
     """Outputs whose difference rises by up and falls by down in turn, once a cycle, each side taking half."""
     time = np.arange(0, cycles * 1e-6, 2e-9)
     phase = np.mod(time, 1e-6)
     phi2 = np.where(phase < 500e-9, vdd, 0.0)
+    rst_int = np.where(time < release, vdd, 0.0)
     cycle = np.floor(time / 1e-6).astype(int)
     level = np.array([sum(up if k % 2 else -down for k in range(n)) for n in range(cycles + 1)])
     difference = level[cycle + 1]
-    return {"time": time, "phi2": phi2, "vintp": vcm + difference / 2, "vintn": vcm - difference / 2,
-            "iro1": np.full_like(time, current)}
+    return {"time": time, "phi2": phi2, "rst_int": rst_int, "vintp": vcm + difference / 2,
+            "vintn": vcm - difference / 2, "iro1": np.full_like(time, current)}
 
 
 def write(path, waves):
     with open(path, "w") as handle:
-        handle.write("time v(phi2) v(vintp) v(vintn) i(viro1)\n")
+        handle.write("time v(phi2) v(rst_int) v(vintp) v(vintn) i(viro1)\n")
         np.savetxt(handle, np.column_stack([waves[name] for name in ["time", *supply_figures.COLUMNS]]))
     return str(path)
 
@@ -58,6 +59,29 @@ def test_common_mode_does_not_move_the_density():
     waves["vintp"] = waves["vintp"] + drift
     waves["vintn"] = waves["vintn"] + drift
     assert supply_figures.packet_density(waves, 1.8) == pytest.approx(0.15 / 0.35, rel=1e-3)
+
+
+def test_steps_before_the_release_are_left_out():
+    # A power-up phase and a wild held value before rst_int falls must not reach the density.
+    waves = stepping(0.15, 0.20, release=3.2e-6)
+    early = waves["time"] < 3.0e-6
+    waves["vintp"] = np.where(early, 0.9, waves["vintp"])
+    assert supply_figures.packet_density(waves, 1.8) == pytest.approx(0.15 / 0.35, rel=1e-3)
+
+
+def test_the_same_cycles_with_and_without_a_power_up_phase():
+    plain = stepping(0.15, 0.20)
+    extra = stepping(0.15, 0.20)
+    extra["vintp"] = extra["vintp"] + np.where(extra["time"] < 1.0e-6, 0.3, 0.0)
+    extra["phi2"] = np.where(extra["time"] < 1.0e-6, 1.8, extra["phi2"])
+    assert supply_figures.phase_ends(extra, 1.8) == pytest.approx(supply_figures.phase_ends(plain, 1.8))
+
+
+def test_no_release_fails():
+    waves = stepping(0.15, 0.20)
+    waves["rst_int"] = np.full_like(waves["time"], 1.8)
+    with pytest.raises(FigureError):
+        supply_figures.packet_density(waves, 1.8)
 
 
 def test_readout_current_over_whole_cycles():
