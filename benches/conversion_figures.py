@@ -21,9 +21,9 @@ STROBE_LEAD = 1e-9
 DECISION_DELAY = 200e-9
 
 # A decision is judged only where |vintp - vintn| at the strobe exceeds 5 mV. The conversion runs without
-# mismatch, where the comparator's offset is under 1 mV at every corner; the rest covers what the inputs move
-# between that instant and the latch's regeneration. A numerical flip of the latch, the failure this catches,
-# has been seen with inputs of 114 and 180 mV.
+# mismatch, where the comparator's offset is under 0.1 mV at every corner (benches/comparator.sp); the rest
+# covers what the inputs move between that instant and the latch's regeneration. Numerical flips of the latch,
+# the failure this catches, have been seen with inputs of 8 to 180 mV.
 DECISION_MARGIN_V = 5e-3
 
 # Reading T = A * density + B, fixed once from the typical model and kept in
