@@ -29,13 +29,15 @@ TRIM_CODES = 32
 UNTRIMMED = 16
 TRIM_TEMPERATURE_C = 30.0
 RANGE_C = (-40.0, 105.0)
-GRID_STEP_C = 0.25
-READOUT_SPACING_C = 14.5
+GRID_STEP_C = 1.0
+READOUT_SPACING_C = 29.0
+READOUT_TABLE_STEP_C = 2.5
+READOUT_FIT_LIMIT_V = 50e-6
 TOLERANCE_C = 0.01
 AC_FREQUENCY = 1e4
 AC_CURRENT = 1e-6
 MEASURED_CODES = (0, 1, 2, 4, 8, 16)
-PACKET_CYCLES = 6
+PACKET_RUNS = {-40.0: 6, 105.0: 5}   # temperature and cycles after the reset of each packet run
 DECISION_MARGIN_V = 0.01
 COMMON_LIMIT_V = 0.15   # a common-mode loop that has let go, not the CMFB's accuracy
 FIT_TOLERANCE_V = 200e-6
@@ -89,6 +91,33 @@ def readout_table(rows):
         if not -3e-3 < slope < -1e-3:
             raise AccuracyError(f"core off near {high:g} C: Vbe moves {slope * 1e3:.2f} mV/C from {low:g} C")
     return table
+
+
+def readout_curve(table, step=READOUT_TABLE_STEP_C, limit=READOUT_FIT_LIMIT_V):
+    """Vbe and dVbe every step over the range from cubics fitted to the sweep's points, and the largest distance
+    of a point from its cubic. A point off by more than the limit has landed in another state than its
+    neighbours."""
+    if len(table) < 5:
+        raise AccuracyError(f"{len(table)} readout points can't check a cubic")
+    centre, half = (RANGE_C[0] + RANGE_C[1]) / 2, (RANGE_C[1] - RANGE_C[0]) / 2
+    scaled = numpy.array([(celsius - centre) / half for celsius, _, _ in table])
+    fits = []
+    worst = 0.0
+    for column, name in ((1, "Vbe"), (2, "dVbe")):
+        values = numpy.array([row[column] for row in table])
+        fit = numpy.polyfit(scaled, values, 3)
+        misses = numpy.abs(values - numpy.polyval(fit, scaled))
+        if misses.max() > limit:
+            where = table[int(misses.argmax())][0]
+            raise AccuracyError(f"{name} at {where:g} C lies {misses.max() * 1e6:.0f} uV off the cubic of the "
+                                f"other readout points")
+        worst = max(worst, float(misses.max()))
+        fits.append(fit)
+    count = round((RANGE_C[1] - RANGE_C[0]) / step)
+    temperatures = [RANGE_C[0] + (RANGE_C[1] - RANGE_C[0]) * index / count for index in range(count + 1)]
+    curve = [(celsius, float(numpy.polyval(fits[0], (celsius - centre) / half)),
+              float(numpy.polyval(fits[1], (celsius - centre) / half))) for celsius in temperatures]
+    return curve, worst
 
 
 def readout_at(table, celsius):
@@ -206,16 +235,16 @@ def packet_from_row(row, high):
                   tuple(row[index] - row[index + 1] for index in range(5, 13, 2)))
 
 
-def read_packets(celsius, rows, vbe, dvbe, high):
-    """The packets of one temperature in the order of their cycles, each checked against the loop that chose it.
+def read_packets(celsius, rows, vbe, dvbe, high, count):
+    """The count packets of one temperature in the order of their cycles, each checked against the loop that chose it.
     Cycle 1 follows the reset and takes alpha*Cv, every later cycle takes the packet that the decision before it
     selects, and every decision is the sign of vintp - vintn where that is clear. A Cv packet takes the P half's
     Cv from vss to QR1 and the N half's from QR1 to vss, an alpha*Cv packet the P half's alpha*Cv from QR1 to
     QR8 and the N half's from QR8 to QR1, and the other caps hold."""
     packets = sorted((packet_from_row(row, high) for row in rows), key=lambda packet: packet.cycle)
     cycles = [packet.cycle for packet in packets]
-    if cycles != list(range(1, PACKET_CYCLES + 1)):
-        raise AccuracyError(f"the packet run at {celsius:g} C printed cycles {cycles}, not 1 to {PACKET_CYCLES}")
+    if cycles != list(range(1, count + 1)):
+        raise AccuracyError(f"the packet run at {celsius:g} C printed cycles {cycles}, not 1 to {count}")
     chosen = False
     for packet in packets:
         kind = "cv" if chosen else "alpha"
@@ -306,6 +335,8 @@ def channel_tables(results, readout, alphas_p, alphas_n, cv, cint):
     starts = {celsius: (e1, e8) for celsius, e1, e8, _ in results["transient"]}
     if len(starts) != len(results["transient"]):
         raise AccuracyError("a packet temperature is repeated")
+    if sorted(starts) != sorted(PACKET_RUNS):
+        raise AccuracyError(f"packet runs at {sorted(starts)} C, not at {sorted(PACKET_RUNS)} C")
     high = float(environment("SIGNOFF_VDD"))
     alphas = []
     integrator = []
@@ -317,7 +348,7 @@ def channel_tables(results, readout, alphas_p, alphas_n, cv, cint):
             raise AccuracyError(f"the packet run at {celsius:g} C starts from another core state than the "
                                 f"readout sweep: Vbe {e1:.5f} against {vbe:.5f} V")
         packets = read_packets(celsius, [row[1:] for row in results["packet"] if row[0] == celsius],
-                               e1, e1 - e8, high)
+                               e1, e1 - e8, high, PACKET_RUNS[celsius])
         alphas.append((celsius, effective_alpha(celsius, e1, e1 - e8, packets, alphas_p, alphas_n, cv)))
         fit = integrator_fit(celsius, packets, (alphas_p[UNTRIMMED], cv[0], alphas_n[UNTRIMMED], cv[1]), cint)
         fit["common"] = max((packet.common for packet in packets), key=abs)
@@ -355,19 +386,32 @@ class Model:
         self.jobs = Path(directory) / "accuracy_jobs.txt"
         self.seconds = 0.0
         self.conversions = 0
+        self.done = {}
 
     def convert(self, temperatures, trim):
+        """Codes at the temperatures and trim code, each converted once in the life of the model."""
+        jobs = sorted({(round(celsius, 6), trim) for celsius in temperatures} - set(self.done))
+        if jobs:
+            self.done.update(zip(jobs, self.run(jobs)))
+        return [self.done[(round(celsius, 6), trim)] for celsius in temperatures]
+
+    def run(self, jobs):
         started = time.monotonic()
         with open(self.jobs, "w") as handle:
-            for celsius in temperatures:
+            for celsius, trim in jobs:
                 handle.write(f"{celsius:.6f} {trim}\n")
         result = subprocess.run(["vvp", "-n", str(self.binary), f"+tables={self.tables}", f"+jobs={self.jobs}",
                                  *self.plusargs], capture_output=True, text=True, timeout=600)
         if result.returncode != 0 or "conversions =" not in result.stdout:
             raise AccuracyError(f"the model failed: {(result.stdout + result.stderr).strip()[-400:]}")
-        codes = [int(found[1]) for found in re.finditer(r"^conversion \S+ \d+ (\d+)$", result.stdout, re.M)]
-        if len(codes) != len(temperatures):
-            raise AccuracyError(f"the model converted {len(codes)} of {len(temperatures)} jobs")
+        found = re.findall(r"^conversion (\S+) (\d+) (\d+)$", result.stdout, re.M)
+        if len(found) != len(jobs):
+            raise AccuracyError(f"the model converted {len(found)} of {len(jobs)} jobs")
+        for (celsius, trim), (echoed, echoed_trim, _) in zip(jobs, found):
+            if abs(float(echoed) - celsius) > 1e-4 or int(echoed_trim) != trim:
+                raise AccuracyError(f"the model answered {echoed} C at trim {echoed_trim} to a job of {celsius:g} C "
+                                    f"at trim {trim}")
+        codes = [int(code) for _, _, code in found]
         self.seconds += time.monotonic() - started
         self.conversions += len(codes)
         return codes
@@ -385,8 +429,10 @@ def worst_error(convert, reading, low=RANGE_C[0], high=RANGE_C[1], step=GRID_STE
 
     Inside an interval whose end codes are a and b, no reading is below reading(a) or above reading(b), since
     the code rises with temperature. That bounds the error between samples, and intervals are halved until no
-    bound exceeds the worst sampled error by more than the tolerance. The bound is returned, and the codes of
-    every temperature converted are left in codes when a dictionary is given."""
+    bound exceeds the worst sampled error by more than the tolerance. Each round halves only the intervals in
+    the upper half of the bounds still open, so the worst sampled error rises before the lower ones are looked
+    at, and most of those then need no conversion. The bound is returned, and the codes of every temperature
+    converted are left in codes when a dictionary is given."""
     count = round((high - low) / step)
     grid = [low + (high - low) * index / count for index in range(count + 1)]
     codes = {} if codes is None else codes
@@ -400,11 +446,13 @@ def worst_error(convert, reading, low=RANGE_C[0], high=RANGE_C[1], step=GRID_STE
         sampled = max(abs(reading(codes[celsius]) - celsius) for celsius in ordered)
         bounds = [(max(abs(reading(codes[second]) - first), abs(reading(codes[first]) - second)), first, second)
                   for first, second in zip(ordered, ordered[1:])]
-        split = [(first + second) / 2 for bound, first, second in bounds
-                 if bound > sampled + tolerance and second - first > tolerance / 4]
-        if not split:
+        open_bounds = [(bound, first, second) for bound, first, second in bounds
+                       if bound > sampled + tolerance and second - first > tolerance / 4]
+        if not open_bounds:
             worst = max(bounds)
             return worst[0], (worst[1] + worst[2]) / 2
+        cut = (sampled + tolerance + max(open_bounds)[0]) / 2
+        split = [(first + second) / 2 for bound, first, second in open_bounds if bound >= cut]
         codes.update(zip(split, convert(split)))
 
 
@@ -548,6 +596,7 @@ def environment(name):
 class Characterisation:
     results: dict
     readout: list
+    readout_fit: float
     alphas: list
     integrator: list
     cv_over_cint: float
@@ -564,7 +613,7 @@ def characterise(directory, header, netlist):
     packet_log = run_spice(write_deck(directory, header, netlist, "accuracy_packets", PACKET_DECK, integrator=True),
                            directory)
     results = parse_spice(readout_log + packet_log)
-    readout = readout_table(results["readout"])
+    readout, readout_fit = readout_curve(readout_table(results["readout"]))
     cv = read_cv(results)
     alphas_p, alphas_n = alpha_capacitances(results["alphacap"], cv)
     cint = read_cint(results)
@@ -577,13 +626,13 @@ def characterise(directory, header, netlist):
     comparator = block_runs.run(directory, header, netlist, float(environment("SIGNOFF_VDD")))
     plusargs = block_runs.plusargs(cv_over_cint, comparator["offset"])
     (Path(directory) / "model_plusargs.txt").write_text("\n".join(plusargs) + "\n")
-    return Characterisation(results, readout, alphas, integrator, cv_over_cint, tables, comparator, plusargs,
-                            spice_seconds)
+    return Characterisation(results, readout, readout_fit, alphas, integrator, cv_over_cint, tables, comparator,
+                            plusargs, spice_seconds)
 
 
 def channel_figures(channel):
     """The integrator's figures at each end of the range and the comparator's offset, as the benches print them."""
-    figures = {"cv_over_cint": channel.cv_over_cint}
+    figures = {"readout_fit_uv": channel.readout_fit * 1e6, "cv_over_cint": channel.cv_over_cint}
     for celsius, fit in channel.integrator:
         at = f"{'m' if celsius < 0 else ''}{abs(celsius):g}c"
         figures[f"integrator_gain_{at}"] = fit["gain"]

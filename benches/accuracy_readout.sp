@@ -14,13 +14,19 @@ vvgp vgp 0 {vdd/3} $ the integrator's common mode, which its feedback switches h
 vvgn vgn 0 {vdd/3}
 vbs bs_src 0 0
 xbbs bs_src 0 0 vdd vdd bs sky130_fd_sc_hd__buf_1
+rlota iota 0 250k $ the OTA's 2 uA reference diode, near 0.5 V
 
 * reltol 1e-4, as in the packet deck: at the default 1e-3 an operating point may stop 0.2 mV short on one
 * emitter, and ss_cold sample 15 started its packet run at -40 C from a dVbe 0.22 mV off the readout sweep.
-* Every point of the temperature sweep fell back from Newton to gmin stepping, so noopiter starts there. At tt
-* the sweep took 103 s on the whole channel, 66 s on this circuit, 38 s with noopiter, and the whole deck 26 s
-* with noopiter, reltol 1e-4 and KLU. Points 14.5 C apart take it to 10 s. Vbe bends by about 1e-6 V/C^2, so
-* the line between two points misses it by 25 uV at most, 0.006 C of reading.
+* Every point of the temperature sweep fell back from Newton to gmin stepping, so noopiter starts there. With
+* iota left open the dynamic gmin stepping failed nearly every time, and the device gmin stepping after it took
+* 1,870 iterations for each capacitance run. The load on iota lets the dynamic stepping finish in 760 for all
+* but the first, with the emitters unchanged to 1e-10 V. Source stepping is no use here: it left four of eleven
+* points of the sweep in the zero-current state. Six points 29 C apart take the sweep to half its cost, and
+* benches/accuracy.py fits a cubic to them. On sweeps of 11 points at tt, ss_cold and ff_hot, a cubic fitted to
+* every other point came within 13 uV of Vbe and 0.3 uV of dVbe at the points between, where a line between
+* points 14.5 C apart missed the curve of Vbe by 25 uV. Two of those eight sweeps held a point whose dVbe was
+* itself 30 to 45 uV off its neighbours, which the fit spreads instead of passing on.
 .option reltol=1e-4 klu noopiter
 
 .control
@@ -32,10 +38,10 @@ let wake_time = 6u
 * READOUT PAIR
 * A point whose dVbe is off kT/q ln 8 or whose Vbe is off its trend by 0.1 V has fallen into the zero-current
 * state. It is taken again from a wake-up, averaged over its last microsecond.
-dc temp -40 105 14.5
-foreach celsius -40 -25.5 -11 3.5 18 32.5 47 61.5 76 90.5 105
+dc temp -40 105 29
+foreach celsius -40 -11 18 47 76 105
   setplot dc1
-  let point = ($celsius + 40)/14.5
+  let point = ($celsius + 40)/29
   let e1_point = v(iro1)[point]
   let dvbe_point = v(iro1)[point] - v(iro8)[point]
   let ratio = dvbe_point/(thermal_ln8*($celsius + 273.15))

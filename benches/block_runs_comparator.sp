@@ -34,7 +34,9 @@ let middle = high/3
 
 * BISECTION
 * Both limits first, then twelve halvings of the input difference. Every decision is printed with the level
-* of bs at the end of its run, and the script checks them.
+* of bs at the end of its run, and the script checks them. Steps of up to 1 ns between the edges take each run
+* to a third of the time of steps held at 0.05 ns; the offsets of tt and four mismatch samples at ss_cold and
+* ff_hot moved by one halving (24 uV) at most.
 save v(bs)
 let limit = 0.05
 let low = -limit
@@ -43,7 +45,7 @@ foreach side -1 1
   let difference = $side*limit
   let plus = middle + difference
   alter vinp dc = $&plus
-  tran 0.05n 50n
+  tran 0.05n 50n 0 1n
   let decided = v(bs)[length(v(bs)) - 1]
   echo "comparator $&difference $&decided"
   destroy all
@@ -53,7 +55,7 @@ while step < 12
   let difference = (low + top)/2
   let plus = middle + difference
   alter vinp dc = $&plus
-  tran 0.05n 50n
+  tran 0.05n 50n 0 1n
   let decided = v(bs)[length(v(bs)) - 1]
   echo "comparator $&difference $&decided"
   if decided > high/2

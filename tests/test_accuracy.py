@@ -28,31 +28,90 @@ def running_readout(step=5):
 def test_parse_known_log():
     results = accuracy.parse_spice((CASES / "accuracy_spice.log").read_text())
     assert results["readout"][0] == [-40.0, 0.827701, 0.0422817, 0.0]
-    assert len(results["readout"]) == 11
+    assert len(results["readout"]) == 6
     assert results["cv"] == [[2.49985e-13, 2.49985e-13]]
     assert results["cint"] == [[1.49605e-12, 1.49605e-12]]
     assert results["transient"][1] == [105.0, 0.577654, 0.508737, 0.0]
-    assert results["packet"][1] == [-40.0, 2.0, 1.8, -2.25095e-07, -0.135312, 0.0010564, 0.827694, 0.827613,
-                                    3.24667e-08, 0.827614, 0.785413, 0.785334, 0.827694, 2.25364e-06]
+    assert results["packet"][1] == [-40.0, 2.0, 1.8, -9.77232e-08, -0.135311, 0.0010593, 0.827693, 0.827612,
+                                    -6.79818e-08, 0.827614, 0.785413, 0.785334, 0.827693, 2.25165e-06]
+    assert [row[0] for row in results["packet"]].count(105.0) == 5
     assert [row[0] for row in results["alphacap"]] == [0, 1, 2, 4, 8, 16]
+
+
+def cubic_readout(offsets=()):
+    # Vbe with a bend of 1e-6 V/C^2 and a cubic term, dVbe on kT/q ln 8, at six points 29 C apart; offsets adds
+    # (index, column, volts) to single points
+    rows = []
+    for index, celsius in enumerate(range(-40, 106, 29)):
+        vbe = 0.71 - 1.75e-3 * (celsius - 30) - 1e-6 * (celsius - 30) ** 2 + 2e-9 * (celsius - 30) ** 3
+        row = [float(celsius), vbe, 1.02 * vt_ln8(celsius)]
+        for where, column, volts in offsets:
+            if where == index:
+                row[column] += volts
+        rows.append(row)
+    return accuracy.readout_table(rows)
+
+
+def test_readout_curve_known_answer():
+    curve, worst = accuracy.readout_curve(cubic_readout())
+    assert len(curve) == 59 and curve[0][0] == -40 and curve[-1][0] == 105 and curve[28][0] == pytest.approx(30)
+    # Vbe at 30 C is 0.71 V, at 105 C 0.71 - 0.13125 - 0.005625 + 0.00084375 = 0.57396875 V
+    assert curve[28][1] == pytest.approx(0.71, abs=1e-9)
+    assert curve[-1][1] == pytest.approx(0.57396875, abs=1e-9)
+    assert curve[10][2] == pytest.approx(1.02 * vt_ln8(-15), abs=1e-9)
+    assert worst < 1e-9
+
+
+def test_readout_curve_spreads_a_small_miss_and_refuses_a_large_one():
+    # a point in the middle keeps 0.54 of its own miss against the cubic of six
+    curve, worst = accuracy.readout_curve(cubic_readout([(2, 2, 30e-6)]))
+    assert worst == pytest.approx(0.54 * 30e-6, rel=0.02)
+    assert curve[0][2] == pytest.approx(1.02 * vt_ln8(-40), abs=10e-6)
+    for column, name in ((1, "Vbe"), (2, "dVbe")):
+        for volts in (150e-6, -150e-6):
+            with pytest.raises(accuracy.AccuracyError, match=f"^{name} at 18 C lies"):
+                accuracy.readout_curve(cubic_readout([(2, column, volts)]))
+
+
+def test_readout_curve_needs_a_point_to_spare():
+    with pytest.raises(accuracy.AccuracyError, match="4 readout points"):
+        accuracy.readout_curve(cubic_readout()[:2] + cubic_readout()[4:])
 
 
 def test_the_known_log_gives_the_tables_of_the_typical_part(monkeypatch):
     # tt without mismatch: alpha 10.003 at -40 C and 10.001 at 105 C at trim code 16, the integrator's gain
-    # 0.9985 and 0.9988, and its residue -57 uV at -40 C and +5 uV at 105 C
+    # 0.9985 and 0.9988, and its residue -57 uV at -40 C and +7 uV at 105 C
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    results = accuracy.parse_spice((CASES / "accuracy_spice.log").read_text())
+    readout, fit = accuracy.readout_curve(accuracy.readout_table(results["readout"]))
+    assert fit < 5e-6
+    cv = accuracy.read_cv(results)
+    alphas_p, alphas_n = accuracy.alpha_capacitances(results["alphacap"], cv)
+    alphas, integrator = accuracy.channel_tables(results, readout, alphas_p, alphas_n, cv, accuracy.read_cint(results))
+    assert [row[1][16] for row in alphas] == pytest.approx([10.0029, 10.0013], abs=1e-4)
+    (cold, cold_fit), (hot, hot_fit) = integrator
+    assert (cold, hot) == (-40, 105)
+    assert cold_fit["gain"] == pytest.approx(0.99852, abs=1e-5) and hot_fit["gain"] == pytest.approx(0.99883, abs=1e-5)
+    assert cold_fit["residue"] == pytest.approx(-57.1e-6, abs=0.2e-6)
+    assert hot_fit["residue"] == pytest.approx(6.9e-6, abs=0.2e-6)
+    assert cold_fit["misfit"] < 10e-6 and hot_fit["misfit"] < 30e-6
+
+
+@pytest.mark.parametrize("drop, keep", [(105.0, 5), (-40.0, 6)])
+def test_a_packet_run_missing_or_short_fails(monkeypatch, drop, keep):
+    # both ends must be there, each with its own count of cycles
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     results = accuracy.parse_spice((CASES / "accuracy_spice.log").read_text())
     readout = accuracy.readout_table(results["readout"])
     cv = accuracy.read_cv(results)
     alphas_p, alphas_n = accuracy.alpha_capacitances(results["alphacap"], cv)
-    alphas, integrator = accuracy.channel_tables(results, readout, alphas_p, alphas_n, cv, accuracy.read_cint(results))
-    assert [row[1][16] for row in alphas] == pytest.approx([10.0029, 10.0012], abs=1e-4)
-    (cold, cold_fit), (hot, hot_fit) = integrator
-    assert (cold, hot) == (-40, 105)
-    assert cold_fit["gain"] == pytest.approx(0.99852, abs=1e-5) and hot_fit["gain"] == pytest.approx(0.99881, abs=1e-5)
-    assert cold_fit["residue"] == pytest.approx(-56.6e-6, abs=0.2e-6)
-    assert hot_fit["residue"] == pytest.approx(5.5e-6, abs=0.2e-6)
-    assert cold_fit["misfit"] < 10e-6 and hot_fit["misfit"] < 30e-6
+    cint = accuracy.read_cint(results)
+    missing = dict(results, transient=[row for row in results["transient"] if row[0] != drop])
+    with pytest.raises(accuracy.AccuracyError, match="packet runs at"):
+        accuracy.channel_tables(missing, readout, alphas_p, alphas_n, cv, cint)
+    packets = [row for row in results["packet"] if row[0] != drop or row[1] < keep]
+    with pytest.raises(accuracy.AccuracyError, match="cycles"):
+        accuracy.channel_tables(dict(results, packet=packets), readout, alphas_p, alphas_n, cv, cint)
 
 
 @pytest.mark.parametrize("line", ["Error: measure  stop  when(WHEN) : out of interval",
@@ -95,8 +154,8 @@ def test_a_dvbe_far_from_kt_ln8_fails():
 
 
 def test_a_coarse_or_short_sweep_fails():
-    with pytest.raises(accuracy.AccuracyError, match="more than 14.5 C"):
-        accuracy.readout_table(running_readout(step=20)[:-1] + [running_readout()[-1]])
+    with pytest.raises(accuracy.AccuracyError, match="more than 29 C"):
+        accuracy.readout_table(running_readout(step=35)[:-1] + [running_readout()[-1]])
     with pytest.raises(accuracy.AccuracyError, match="not the range"):
         accuracy.readout_table(running_readout()[:-1])
 
@@ -183,11 +242,12 @@ VBE = 0.83
 DVBE = 0.0424
 CAPS = (2.5e-12, 0.25e-12, 2.5e-12, 0.25e-12)
 CINT = 1.5e-12
+CYCLES = 6
 
 
 def packet_rows(vbe=VBE, dvbe=DVBE, shortfall=0.002, drift=-0.0008, gain=0.999, memory=-1e-3, leak=0.0,
                 residue=-0.1e-3, reset=1.5e-3, cint=CINT, caps=CAPS, kinds=None, common=2e-3, wobble=0.0,
-                wobble_cycle=accuracy.PACKET_CYCLES):
+                wobble_cycle=CYCLES):
     """The packet deck's rows of one temperature for a channel that follows the model's equations in a closed
     loop of six cycles: the alpha*Cv plates settle short by shortfall, the held alpha*Cv plates of the Cv packets
     rise by drift on the P side and fall as much on the N side, and x steps by gain * u + memory * (u before)
@@ -198,7 +258,7 @@ def packet_rows(vbe=VBE, dvbe=DVBE, shortfall=0.002, drift=-0.0008, gain=0.999, 
     x = reset
     decided = False
     previous = None
-    for cycle in range(1, accuracy.PACKET_CYCLES + 1):
+    for cycle in range(1, CYCLES + 1):
         kind = kinds[cycle - 1] if kinds else ("cv" if decided else "alpha")
         if kind == "cv":
             swings = (-drift, -vbe * 0.999, drift, vbe * 0.999)
@@ -218,7 +278,7 @@ def packet_rows(vbe=VBE, dvbe=DVBE, shortfall=0.002, drift=-0.0008, gain=0.999, 
 
 
 def packets(**options):
-    return accuracy.read_packets(30, packet_rows(**options), VBE, DVBE, 1.8)
+    return accuracy.read_packets(30, packet_rows(**options), VBE, DVBE, 1.8, CYCLES)
 
 
 def unchecked_packets(**options):
@@ -243,7 +303,7 @@ def test_effective_alpha_is_the_sum_of_the_halves():
     # alpha*Cv 2.4 and 2.6 pF over Cv 0.24 and 0.26 pF is 10, whichever half holds which
     for alphas, cv in (((2.4e-12, 2.6e-12), (0.24e-12, 0.26e-12)), ((2.6e-12, 2.4e-12), (0.26e-12, 0.24e-12))):
         rows = packet_rows(shortfall=0.0, drift=0.0, caps=(alphas[0], cv[0], alphas[1], cv[1]))
-        found = accuracy.read_packets(30, rows, VBE, DVBE, 1.8)
+        found = accuracy.read_packets(30, rows, VBE, DVBE, 1.8, CYCLES)
         row = accuracy.effective_alpha(30, VBE, DVBE, found, [alphas[0]] * 32, [alphas[1]] * 32, cv)
         assert row[0] == pytest.approx(10 / 0.999, rel=1e-6)
 
@@ -266,7 +326,7 @@ def test_a_cycle_that_moved_the_wrong_plates_fails(cycle, column, value):
     rows = packet_rows()
     rows[cycle - 1][column] = value
     with pytest.raises(accuracy.AccuracyError, match=f"cycle {cycle}"):
-        accuracy.read_packets(30, rows, VBE, DVBE, 1.8)
+        accuracy.read_packets(30, rows, VBE, DVBE, 1.8, CYCLES)
 
 
 def test_a_packet_that_the_loop_did_not_choose_fails():
@@ -281,21 +341,21 @@ def test_a_decision_against_the_state_fails(cycle, level, message):
     rows = packet_rows()
     rows[cycle - 1][2] = level
     with pytest.raises(accuracy.AccuracyError, match=message):
-        accuracy.read_packets(30, rows, VBE, DVBE, 1.8)
+        accuracy.read_packets(30, rows, VBE, DVBE, 1.8, CYCLES)
 
 
 def test_a_close_decision_may_go_either_way():
     # x is 9.6 mV at cycle 3, inside the 10 mV margin: a decision of 0 there is taken, and cycle 4 follows it
     rows = packet_rows(kinds=("alpha", "cv", "alpha", "alpha", "cv", "alpha"))
     rows[2][2] = 1e-6
-    assert [packet.takes_cv for packet in accuracy.read_packets(30, rows, VBE, DVBE, 1.8)][3] is False
+    assert [packet.takes_cv for packet in accuracy.read_packets(30, rows, VBE, DVBE, 1.8, CYCLES)][3] is False
 
 
 def test_missing_or_repeated_cycles_fail():
     with pytest.raises(accuracy.AccuracyError, match="cycles"):
-        accuracy.read_packets(30, packet_rows()[:5], VBE, DVBE, 1.8)
+        accuracy.read_packets(30, packet_rows()[:5], VBE, DVBE, 1.8, CYCLES)
     with pytest.raises(accuracy.AccuracyError, match="cycles"):
-        accuracy.read_packets(30, packet_rows() + [packet_rows()[3]], VBE, DVBE, 1.8)
+        accuracy.read_packets(30, packet_rows() + [packet_rows()[3]], VBE, DVBE, 1.8, CYCLES)
 
 
 @pytest.mark.parametrize("common", [0.16, -0.16])
@@ -447,6 +507,21 @@ def test_worst_error_finds_the_worse_end(bow, end):
     worst, where = accuracy.worst_error(quantiser(0.5, bow), reading, step=1.0, tolerance=0.01)
     assert worst == pytest.approx(2.35, abs=0.03)
     assert abs(where - end) < 2
+
+
+def test_worst_error_looks_first_where_the_bound_is_highest():
+    # 2 C high at 105 C falling to nothing 20 C below: the converted temperatures beyond the grid of 1 C all lie
+    # in the upper 20 C, where the error comes within a code of the worst
+    converted = []
+
+    def convert(temperatures):
+        converted.extend(temperatures)
+        return quantiser(0.5, lambda celsius: 2.0 * max(celsius - 85, 0) / 20)(temperatures)
+
+    worst, where = accuracy.worst_error(convert, reading, step=1.0, tolerance=0.01)
+    assert worst == pytest.approx(2.35, abs=0.02) and abs(where - 105) < 1
+    assert all(celsius > 85 for celsius in converted[146:])
+    assert len(converted) < 146 + 100
 
 
 def test_sweep_file_holds_every_converted_temperature(tmp_path):

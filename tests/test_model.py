@@ -154,3 +154,33 @@ def test_truncated_conversion(binary_129, tmp_path):
     result, codes = convert(binary_129, CASES / "model_tables_flat.txt", [(25, 16)], tmp_path)
     assert result.returncode == 0, result.stdout + result.stderr
     assert codes == [60]
+
+
+# THE ACCURACY BENCH'S MODEL RUNNER
+def runner(binary, tmp_path, tables=CASES / "model_tables_flat.txt"):
+    import sys
+    sys.path.insert(0, str(ROOT / "benches"))
+    import accuracy
+    return accuracy, accuracy.Model(tables, tmp_path, binary=binary)
+
+
+def test_each_temperature_and_trim_is_converted_once(binary, tmp_path):
+    accuracy, model = runner(binary, tmp_path)
+    assert model.convert([25.0, 25.0, 30.0], 16) == [473, 473, 473]
+    assert model.conversions == 2
+    # a repeated job costs nothing; another trim code is another job, and it comes back in its own place
+    assert model.convert([30.0, 25.0, 25.0], 0) == [461, 461, 461]
+    assert model.convert([25.0, 30.0], 16) == [473, 473]
+    assert model.conversions == 4
+
+
+@pytest.mark.parametrize("answer", ["conversion 25.0000 16 473\nconversions = 1\n",
+                                    "conversion 25.0000 16 461\nconversion 30.0000 16 461\nconversions = 2\n",
+                                    "conversion 30.0000 0 461\nconversion 26.0000 0 461\nconversions = 2\n"])
+def test_a_model_that_answers_other_jobs_fails(binary, tmp_path, monkeypatch, answer):
+    # two jobs at trim 0: one answer short, the other trim code, or another temperature
+    accuracy, model = runner(binary, tmp_path)
+    monkeypatch.setattr(accuracy.subprocess, "run",
+                        lambda *arguments, **options: subprocess.CompletedProcess(arguments, 0, answer, ""))
+    with pytest.raises(accuracy.AccuracyError):
+        model.convert([25.0, 30.0], 0)
