@@ -88,13 +88,13 @@ def test_a_garbled_or_missing_reading_fails(arguments):
     assert result.stdout == ""
 
 
-# The committed constants: the trim aims at density (29.703 + 277.954 - 0.344) / 703.81 = 0.436642, x = 0.775072.
+# The committed constants: the trim aims at density (29.702 + 277.9205 - 0.344) / 703.74 = 0.436636, x = 0.775053.
 COMMITTED = [
     # code, trim used, trim code
-    (447, 16, 16),  # the typical part at 30 C: x = 446.5/576.5 = 0.774501, ratio 1.000736, exact 16.256
-    (458, 15, 0),   # x = 457.5/565.5 = 0.809019, ratio 0.958039, scale 0.955280, exact 0.472, just below a step
-    (449, 16, 14),  # x = 448.5/574.5 = 0.780679, ratio 0.992817, exact 13.506, just above one
-    (447, 31, 31),  # scale 1.000736 * 1.0432 = 1.043968, exact 31.267
+    (447, 16, 16),  # the typical part at 30 C: x = 446.5/576.5 = 0.774501, ratio 1.000712, exact 16.247
+    (458, 15, 0),   # x = 457.5/565.5 = 0.809019, ratio 0.958016, scale 0.955257, exact 0.464, just below a step
+    (449, 15, 13),  # x = 448.5/574.5 = 0.780679, ratio 0.992793, scale 0.989934, exact 12.505, just above one
+    (447, 31, 31),  # scale 1.000712 * 1.0432 = 1.043943, exact 31.258
 ]
 
 
@@ -105,7 +105,7 @@ def test_known_answers_of_the_committed_constants(code, used, expected):
 
 @pytest.mark.parametrize("code", [436, 460])
 def test_the_committed_constants_refuse_a_trim_outside_the_span(code):
-    # 436 at trim 16 needs 31.830, 460 needs -1.189
+    # 436 at trim 16 needs 31.821, 460 needs -1.197
     with pytest.raises(trim.TrimError, match="outside 0 to 31"):
         trim.trim_code(code, 16, trim.load_reading())
 
