@@ -83,6 +83,11 @@ plots:
 supply-mismatch: gds
 	signoff sim mismatch/tokdietherm_supply_mismatch.toml supply -j 2 --out build/supply_mismatch
 
+# Integrator bench over 5 fixed-seed mismatch samples at each corner, two runs at a time
+.PHONY: integrator-mismatch
+integrator-mismatch: gds
+	signoff sim mismatch/tokdietherm_integrator_mismatch.toml integrator -j 2 --out build/integrator_mismatch
+
 # Typical conversion of the whole channel on transistors
 conversion: rtl
 	signoff sim $(CONFIG) conversion --corner tt
