@@ -2,11 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it at the
-worst corner with real loads. A second reading of the plan added four cases (S1 to S4), and the
-corner crossings and the accuracy runs added three (C1 to C3), and the model's block runs and the
-logic's flow three more (M1 to M3). Each finding below was fixed in
-the plan or in the design, and none eased a limit. The last column says which test or run covers
-the case now, and which part of that coverage is not built yet.
+worst corner with real loads. A second reading of the plan added four cases (S1 to S4), the
+corner crossings and the accuracy runs three (C1 to C3), and the model's block runs and the logic's
+flow three more (M1 to M3). The plan's Revision 2, which made the readout fully differential, was
+reviewed in the same way before its circuits were drawn and gave four cases (D1 to D4). Each finding
+below was fixed in the plan or in the design, and none eased a limit. The last column says which
+test or run covers the case now, and which part of that coverage is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +49,11 @@ the case now, and which part of that coverage is not built yet.
        to 1.6 % on the plate was the bench reading the plates inside the feedback switch's edge
        (doc/notes/packet_settle_measurement.md). What is left sits on the summing node at the
        end of phi2e (finite gain and the strobe's kick). The part that trim at 30 C can't
-       remove is about 0.08 C. The goal of 1e-4 is not met.
-       The accuracy bench takes each sample's own packets at -40 and 105 C into the model,
-       together with the integrator's residue of every cycle from its own block run (M1), and
+       remove is about 0.08 C. On the differential channel (``make packets`` recorded with commit
+       020822d) the alpha*Cv packet is 1.16e-3 (-40 C) and 1.00e-3 (30 C) short, a change of
+       about 0.03 C that trim can't remove (doc/notes/packet_settle_differential.md). The goal of
+       1e-4 is not met. The accuracy bench takes each sample's own packets at -40 and 105 C into
+       the model, together with the integrator's figures from the same closed-loop runs (M3), and
        row ``accuracy_trimmed`` holds at every corner (see the README for its figures).
    * - R4
      - en reached the analog at once and the logic two edges later, so a falling en let the
@@ -156,13 +159,15 @@ the case now, and which part of that coverage is not built yet.
      - minor
      - The accuracy bench forces bs in its packet runs and keeps the comparator on vint as a
        load (doc/notes/accuracy_comparator_step.md).
-     - Until the change recorded in doc/notes/ci_time_limit.md the conversion bench ran at
-       trtol 1, because ngspice truncates at its xtrtol of 1 when XSPICE models are in the
-       circuit. It now sets xtrtol to 7, the trtol at which the accuracy deck's flip was seen
-       and at which the supply bench has always run, with reltol 1e-4 and steps of up to 10 ns
-       in the quiet parts. Its ff_hot run holds conversion_corners; the sample case was not
-       rerun there. Open: the conversion is judged at trtol 7 without a check of each decision
-       against vint.
+     - Row ``conversion_wrong_decisions`` checks the conversion decision by decision at every
+       corner. It counts the decisions whose bs, read 200 ns after the strobe, disagrees with the
+       sign of vintp - vintn read 1 ns before it, wherever that difference exceeds 5 mV. Without
+       mismatch the comparator's offset is under 0.1 mV, and the rest of the margin covers what
+       the inputs move before the latch regenerates (``benches/conversion_figures.py``). The
+       first differential conversions counted one and then two wrong decisions at ff_hot, where
+       the StrongARM's outputs swapped late in the strobe in the simulation only. The deck now
+       runs at reltol 5e-5 with xtrtol 7 (doc/notes/strobe_latch_flip.md), and the conversions
+       with the OTA of commit 020822d counted none at tt and ff_hot (ss_cold not recorded).
    * - M1
      - The model held the integrator ideal. Its block run at tt leaves a residue of -0.76 mV on
        vint in every cycle (switch charge and the strobe's kick), -3.0 mV in the units of the
@@ -174,9 +179,9 @@ the case now, and which part of that coverage is not built yet.
        (``benches/block_runs.py``, doc/notes/model_block_runs.md), and the reading constants
        were fitted again to the typical model with them (``make accuracy``).
      - Rows ``accuracy_trimmed`` (72 runs) and ``model_agreement`` (the model against the
-       transistors' 128 decisions at tt and 27 C). The residue is held at the corner's own
-       value over -40 to 105 C; at tt it is -0.61 mV at -40 C and -0.96 mV at 105 C, which the
-       model leaves out (about 0.3 to 0.45 C at the ends before trim).
+       transistors' 128 decisions at tt and 27 C). The single-ended model held the residue at
+       the corner's own value over -40 to 105 C. Since M3 the model takes the residue linearly
+       in temperature between closed-loop runs at -40 and 105 C.
    * - M2
      - code and done were timed against clk with a 500 ns output delay, so the path from the
        start flag to done, which needs no clk edge, showed -482 ns of slack.
@@ -193,12 +198,77 @@ the case now, and which part of that coverage is not built yet.
        as they were. The copy exists because the run needs cycles without a packet, which the
        real front end can't give, to part the gain from the residue.
      - serious
-     - Not fixed. Plan: take the vint step after each decision from the channel's own packet
-       runs in ``benches/accuracy_packets.sp`` (real core, front end and trim array, bs
-       forced), and give the model a residue after a 1 and after a 0 as a table in
-       temperature. A common gain error of both packets leaves the density unchanged, so the
-       two residues are all the model needs, and M1's open point on temperature closes with it.
-     - Open. The copy's sizes match tdt_frontend and carry their reasons; nothing checks that
-       they stay the same. The plan was built once with the loop closed and gave every accuracy
-       run a figure, but its CI run could not finish, and it was reverted until one can
-       (doc/notes/integrator_closed_loop_cost.md).
+     - The stand-in run is gone. The accuracy deck (``benches/accuracy_packets.sp``) runs each
+       sample's whole channel (extracted core, front end with its trim array, integrator, phases
+       and comparator) with the loop closed, six cycles after the reset at -40 C and five at
+       105 C. ``benches/accuracy.py`` fits each step of vintp - vintn as a gain times the
+       packet's charge over Cint, plus a memory times the previous packet's, plus a residue, and
+       checks the steps beyond the three unknowns against the fit within 200 uV. The model
+       (``model/tdt_analog_model.sv``) uses gain plus memory as its gain, and takes that gain,
+       the residue and the reset level linearly in temperature between -40 and 105 C, held flat
+       beyond them. Only the comparator's offset still comes from a block run of its own.
+     - Closed. Rows ``accuracy_trimmed`` and ``model_agreement``, and the fault
+       ``alpha_slip_model``, whose slip in tdt_frontend_half now reaches the model's figures.
+       Eight samples at ss_cold and ff_hot on the tree of commit d21054e (2026-12-26, 8 cores
+       shared with other runs) gave 0.79 to 1.33 C trimmed (doc/notes/model_block_runs.md). The
+       72 runs of the differential channel come with CI's next run.
+   * - D1
+     - The differential alpha is the sum of both halves' alpha*Cv over the sum of their Cv. A
+       slip of one unit in one half took alpha from 10 to 9.5, not 9, and moved the typical
+       density by 0.0125 instead of 0.0256. An ideal loop of 128 decisions then gave density
+       errors of 0.005 to 0.012, under the row's 0.016, so the planted fault went uncaught.
+     - serious
+     - Each half is one subcircuit, tdt_frontend_half in ``spice/tdt_frontend.spice``, placed
+       as xhalfp and xhalfn with mirrored connections. The alpha slip is planted inside it
+       (``tests/faults/alpha_slip.patch``), so both halves lose the unit and alpha falls to 9.
+     - The packets bench, which checks the plates of both halves in every cycle, and the fault
+       ``alpha_slip``, which must fail ``conversion_typical`` and, through ``make accuracy``,
+       moves the model's alpha so that the trim script refuses the typical part. The faults
+       have not yet run in CI on the differential channel.
+   * - D2
+     - ota_loop broke the loop at ota_outp and ota_outn, but the CMFB senses the outputs on the
+       OTA's side of that break. A common-mode probe there left the CMFB closed, so the bench
+       could show no margin of the common-mode loop. A CMFB at 35 degrees would ring at every
+       phi2e closing and strobe while every locked row passed.
+     - serious
+     - The CMFB's control path leaves tdt_ota on cmfb_out (the error amplifier's output) and
+       cmfb_in (the node that sets the output common mode). Both pin pairs, ota_outp and
+       ota_outn with cmfb_out and cmfb_in, also leave tdt_integrator and are joined in
+       tdt_analog and in every bench that is not a loop bench, because ngspice can break a loop
+       only between pins of placed instances.
+     - ``ota_loop`` opens the differential loop at ota_outp and ota_outn and the common-mode
+       loop at cmfb_out and cmfb_in, in phi1e and in phi2e, and prints the worst of the four
+       margins as phase_margin_deg (row ``ota_pm``). It also prints the common mode 16 us after
+       en rises from power-down (row ``ota_cm_settle``, within 10 mV of vcm). The figures of
+       the present OTA come with CI's next run. With the sense-pair CMFB of commit 984296f the
+       common mode was within 3.8 mV (doc/notes/ota_common_mode_error.md).
+   * - D3
+     - With CDS the output common mode is vdd/3, 0.54 V at ss_cold. The folding nodes sit near
+       0.15 V and the NMOS cascodes need about 0.1 V more, so an output below about 0.25 V
+       leaves saturation. With 4 uA sourced and 8 uA sunk a side, a differential Cv step of
+       0.415 V at -40 C took the falling output to 0.26 V.
+     - minor
+     - Each output must stay at or above 0.29 V at ss_cold through every phase, slewing
+       included. Each side's folding sink takes the whole 20 uA tail, so an output slews alike
+       in both directions, Cint is 1.5 pF a side, and 1 pF on each summing node keeps the
+       output from following a Cv plate's kick too far.
+     - Row ``conversion_lowest_output`` (either output from run to done, at every corner) and
+       row ``integrator_common_mode_swing`` (common mode within 10 mV of vcm at the widest
+       state). The conversions with the OTA of commit 020822d gave 0.334 V at ss_cold and
+       0.430 V at tt. The integrator row has no recorded run of the present OTA yet.
+   * - D4
+     - A 1 % change of the readout bias over the supply range moves Vbe by Vt ln 1.01 and
+       leaves dVbe alone. At 105 C that is 0.32 mV, or 0.097 C, which with the residue's
+       0.035 C gave 0.13 C against the 0.1 C planned for the supply row.
+     - minor
+     - The readout current must change by under 0.5 % over 1.62 to 1.98 V (0.049 C at 105 C).
+       The core was left as it was, since it meets this.
+     - The supply bench prints QR1's current at both supplies and its change, and row
+       ``supply_shift`` holds the reading at -40, 30 and 105 C. The 17 us bench of commit
+       7418ed4 (2026-12-26, 8 cores shared with other runs) gave a current change of 0.028 to
+       0.080 % and a shift of at most 0.137 C over the nine cases (doc/notes/supply_bench_length.md).
+       With mismatch (``make supply-mismatch``, eight fixed-seed samples at ss_cold and at
+       ff_hot, -40 C), the run of commit 53a02e7 (2026-12-26, 8 cores shared with other runs)
+       gave at most 0.101 C at ss_cold and 0.061 C at ff_hot, with current changes of 0.035 to
+       0.081 % (doc/notes/supply_shift.md). That run predates the CMFB of 0fb9795 and is being
+       repeated on the present tree.

@@ -2,7 +2,10 @@
 
 ## What failed
 
-The landing run of commit 0e9dd3e did not finish within the 7,200 s that CI allows. A clean-clone run
+CI on a clean clone of commit 7c55f76 (2026-12-26, 00:06 UTC) had passed in 59 minutes on a faster
+machine. On a slower one the same design ran past the 7,200 s that CI allows, because its accuracy runs,
+its transistor conversions and the faults check's conversion each took two to three times as long.
+The landing run of commit 0e9dd3e was the first that did not finish. A clean-clone run
 of the same tree on a machine of the same speed had shown the order of the work: signoff runs the
 benches in the order of the specification's rows, so the 72 accuracy runs came first and took 58
 minutes (393 s a run on average, eight at once), the supply runs took the workers for the next 12, and
@@ -61,12 +64,49 @@ conversion again in the faults check. Three things made those long:
   then differed by over 20 %), reltol 3e-4 (other decisions in the supply run), gear integration
   (slower), gminsteps=10 in the readout sweep (11 of 30 points fell into the zero-current state and
   were taken again from a wake-up, and one landed 0.1 mV off in dVbe).
+
 ## Result
 
-`.ci/run` on a clean clone of commit 56b6ab8 on the same machine, 12:54 to 14:11 UTC: exit code 0 after
-77 minutes, spec check 3,716 s, faults check 870 s. The 72 accuracy runs took 27 minutes (161 to 245 s
-a run, 187 s on average, eight at once), the transistor conversions 18.7 to 22.5 minutes. Every row gave
-the figure of the earlier run of 7c55f76 to the digits that the README shows, but accuracy_untrimmed
-(0.70 to 3.90 C, against 0.71 to 3.89 C); the three conversions counted the same codes (56, 43 and 70
-of 128) with the same density errors to four digits, and the agreement bench again counted 56 on both
-sides. CI's limit leaves 43 minutes on a machine of that speed; the plan's aim of 30 minutes is not met.
+Commit f1c5e53 and the two after it made the accuracy run and the conversion cheaper without changing
+the circuits. `.ci/run` on a clean clone of commit 56b6ab8 (2026-12-26, 12:54 to 14:11 UTC, 8 cores with
+nothing else running, a machine of that slower speed) ended with exit code 0 after 77
+minutes. Its last lines were `SIGNOFF PASS tdt_core` and `SIGNOFF OPEN tokdietherm`, the open row being
+supply_shift.
+
+Every row gave the figure of the run of 7c55f76 to the digits that the README showed, but for two. The
+untrimmed accuracy was 0.70 to 3.90 C against 0.71 to 3.89 C, and the worst trimmed sample at ff_hot was
+sample 24 in place of sample 8, both at 1.53 C. The three conversions counted the same codes (56, 43 and
+70 of 128) with the same density errors to four digits, and the agreement bench again counted 56 on both
+sides.
+
+The check times, from build/signoff/*/report.json of that run:
+
+| Configuration | Check | Time |
+|---|---|---|
+| tdt_core | drc, lvs, pex, spec, faults | 6.6 s, 1.6 s, 1.6 s, 4.2 s, 2.5 s |
+| tokdietherm | lock | 0 s |
+| tokdietherm | spec (every bench at every corner, 8 at once) | 3,716 s |
+| tokdietherm | faults (four entries) | 870 s |
+| both | liberty, reference, arcs, logic, rebuilt, goals, lef | not applicable (no Liberty view, no goal with a bound, no LEF) |
+
+The spec check runs the benches in the order of the specification's rows, and its parts took the
+times below. The faults check's 870 s are mostly one more typical conversion, for the alpha slip.
+
+| Part of the spec check | Wall time | CPU time |
+|---|---|---|
+| 72 accuracy runs, eight at once | 27 min | 224 core-minutes (161 to 245 s a run, 187 s on average, against the plan's aim of 40 s) |
+| typical conversion, beside the nine supply runs | 22.5 min | 22.5 core-minutes |
+| ss_cold and ff_hot conversions, after them | 20.5 and 18.7 min | 39 core-minutes |
+| agreement bench | 21 min | 21 core-minutes (transistor conversion 18.5 min, model with its block runs 2.5 min) |
+| logic bench and flow | about 100 s each | about 3 core-minutes |
+| reset test | under 1 s | |
+
+The record keeps no times for the nine supply runs and the short benches. With those left out the spec
+check used about 310 core-minutes and the faults check about 15. CI's limit leaves 43 minutes on a
+machine of that speed. The plan's aim of 30 minutes is not met.
+
+## Later
+
+The conversion is now checked decision by decision against the sign of vintp - vintn (row
+conversion_wrong_decisions) and runs at reltol 5e-5, because at 1e-4 the StrongARM of the differential
+channel swapped its outputs late in the strobe at ff_hot (doc/notes/strobe_latch_flip.md).
