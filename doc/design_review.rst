@@ -44,8 +44,9 @@ test or run covers the case now, and which part of that coverage is not built ye
      - Smaller caps (Cv 0.25 pF, alpha*Cv 2.5 pF) and switches sized so that every packet's time
        constant is at most 50 ns at ss_cold.
      - ``make packets`` (front end and integrator at ss_cold, -40 and 30 C, schematic front end
-       on the extracted core). Last run: the alpha*Cv packet is 0.24 % (-40 C) and 0.19 % (30 C)
-       short of alpha*Cv*dVbe and the Cv packet within 2e-4 of Cv*Vbe. The earlier residue of 1.1
+       on the extracted core). In the single-ended channel's last run the alpha*Cv packet was
+       0.24 % (-40 C) and 0.19 % (30 C) short of alpha*Cv*dVbe and the Cv packet within 2e-4 of
+       Cv*Vbe. The earlier residue of 1.1
        to 1.6 % on the plate was the bench reading the plates inside the feedback switch's edge
        (doc/notes/packet_settle_measurement.md). What is left sits on the summing node at the
        end of phi2e (finite gain and the strobe's kick). The part that trim at 30 C can't

@@ -24,7 +24,7 @@ latch, open only in phi1, picks one packet for both halves:
 
 The cap that is not selected holds its phase-1 level, so every packet is a differential charge and
 its common mode is only the mismatch of the halves. The summing nodes vgp and vgn are the top plates
-of each half's caps and the OTA's inputs. The integrator has a Cint on each side (vgp to vintp, vgn
+of the two halves' caps and the OTA's inputs. The integrator has a Cint on each side (vgp to vintp, vgn
 to vintn) and stores the OTA's offset by correlated double sampling in phi1e, where each output is
 tied to its own input. A continuous-time common-mode feedback holds the outputs' common mode at vcm,
 a vdd/3 divider, and works with the phases standing still, so the common mode is set before the
@@ -72,8 +72,8 @@ The analog blocks and their ports:
 | tdt_phases | vdd vss en clk run phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb strobe | non-overlapping phases and the strobe |
 | tdt_analog | vdd vss en clk run rst_int trim0..trim4 bs | the analog top |
 
-tdt_analog joins amp_out, pgate and kick for the core, ota_outp to vintp, ota_outn to vintn and
-cmfb_out to cmfb_in. These pairs are pins so that the loop benches can open each loop between them.
+tdt_analog ties vdd_start to vdd and joins amp_out, pgate and kick for the core, and it joins
+ota_outp to vintp, ota_outn to vintn and cmfb_out to cmfb_in. These pairs are pins so that the loop benches can open each loop between them.
 vcm is a pin of tdt_integrator for the benches only.
 
 ## Pins
