@@ -69,3 +69,17 @@ the OTA draws 1.4 uA more at tt (53.9 uA in the integrator bench).
 
 ## Figures
 
+
+ota_loop on the extracted core, commit bf95a13 (the tdt_ota of 0fb9795), 2026-12-26, 8 cores shared with
+other runs, one run for each corner:
+
+| Corner | Differential gain | Differential margin, phi1e / phi2e | Common-mode margin, phi1e / phi2e | Common-mode error 16 us after en |
+|---|---|---|---|---|
+| tt | 74.8 dB | 93.0 / 95.8 deg | 72.5 / 67.4 deg | -1.55 mV |
+| ss_cold | 72.2 dB | 94.2 / 97.0 deg | 78.9 / 65.6 deg | -1.48 mV |
+| ff_hot | 75.6 dB | 91.2 / 94.5 deg | 66.9 / 67.4 deg | -1.56 mV |
+
+The integrator bench over five fixed-seed mismatch samples at each corner (`make integrator-mismatch`,
+commit 56fbefa, 2026-12-26, 8 cores shared, 10.6 minutes) put the common mode at the widest state
+(abs(x) about 0.36 V) at -1.6 to +3.0 mV from vcm, and the largest error over the nine packets at
+3.8 mV (ss_cold sample 2). The lowest output was 293 mV at ss_cold, 362 mV at tt and 423 mV at ff_hot.
