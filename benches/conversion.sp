@@ -57,16 +57,17 @@ xa vdda 0 en clk run rst_int trim0 trim1 trim2 trim3 trim4 bs tdt_analog
 + v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) i(vdda)
 + v(xa.vintp) v(xa.vintn) v(xa.strobe) v(bs) v(rst_int)
 
-* The StrongARM and SR latches are bistable: at the default reltol of 1e-3 a long time step let Newton land in
-* the other state, and the comparator's decision came out wrong for inputs up to 180 mV. At 1e-4 the latch still
-* swapped its outputs in the second half of a strobe, after a step of about 1 ns, in one or two of 128 decisions
-* at ff_hot; 5e-5 keeps every decision (doc/notes/strobe_latch_flip.md).
+* The StrongARM, the SR latch and the select latch are bistable. With trapezoidal integration a long time step
+* leaves their stiff nodes undamped, and Newton landed in the other state: wrong decisions at ff_hot after 1 ns
+* steps inside the strobe, and the closed select latch flipping in the quiet end of phase 2 at tt after steps of
+* 6.7 ns. Gear integration damps those nodes at any step and keeps every decision and every select at reltol
+* 1e-4 (doc/notes/strobe_latch_flip.md, doc/notes/select_latch_gear.md).
 * With the logic's XSPICE models in the circuit, ngspice truncates at its xtrtol of 1 instead of trtol 7, which
 * doubles the steps at every edge; set back to 7 below, the deck truncates as the supply bench does. The quiet
 * parts of a cycle take steps of up to 10 ns instead of 2 ns, and KLU solves the matrix. On a 40 us stretch at
 * tt the three changes took the run from 37,553 to 13,185 time points with the same 19 decisions, and moved
 * the mean emitter voltages by 8 uV (doc/notes/ci_time_limit.md).
-.option reltol=5e-5 klu
+.option reltol=1e-4 klu method=gear
 .tran 2n {tstop} 0 10n
 
 .control
