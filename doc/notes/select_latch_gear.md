@@ -2,7 +2,7 @@
 
 ## What failed
 
-The conversion at tt on commit 4f7f35a (the readout with the new common-mode feedback) printed one
+The conversion at tt with the circuits of commit 4f7f35a (the new common-mode feedback) printed one
 select change inside phi2, and its lowest output fell to 0.252 V. In cycle 62 the strobe set bs to 1
 at 61.504 us, with phi1 low and the select latch (sky130_fd_sc_hd__dlxtp_1) closed. The time steps then
 grew to 6.7 ns, and one step of 1 ns at 61.543 us took sel from 0 to 1.7 V while phi2 was still high.
@@ -23,7 +23,7 @@ that had held before now flipped.
 
 The deck now runs Gear integration at reltol 1e-4, with KLU, xtrtol 7 and the 10 ns step kept. Gear is
 damped at any step, and in the short comparator deck of strobe_latch_flip.md it had already kept all
-199 decisions at ff_hot. The full conversion at tt, all on commit 4f7f35a, 2026-12-26, one thread each,
+199 decisions at ff_hot. The full conversion at tt, all with the circuits of commit 4f7f35a, 2026-12-26, one thread each,
 on 8 cores with 6 to 7 runs beside it:
 
 | Settings | Select changes in phi2 | Lowest output | Run time |
