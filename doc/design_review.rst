@@ -269,7 +269,9 @@ test or run covers the case now, and which part of that coverage is not built ye
        7418ed4 (2026-12-26, 8 cores shared with other runs) gave a current change of 0.028 to
        0.080 % and a shift of at most 0.137 C over the nine cases (doc/notes/supply_bench_length.md).
        With mismatch (``make supply-mismatch``, eight fixed-seed samples at ss_cold and at
-       ff_hot, -40 C), the run of commit 53a02e7 (2026-12-26, 8 cores shared with other runs)
-       gave at most 0.101 C at ss_cold and 0.061 C at ff_hot, with current changes of 0.035 to
-       0.081 % (doc/notes/supply_shift.md). That run predates the CMFB of 0fb9795 and is being
-       repeated on the present tree.
+       ff_hot, -40 C), the run of commit 4255a2c (2026-12-26, 8 cores shared with other runs,
+       30.5 minutes) gave 0.022 to 0.218 C at ss_cold and 0.000 to 0.052 C at ff_hot, with
+       current changes of 0.036 to 0.081 % and a lowest output of 0.336 V at 1.62 V. Every
+       sample meets the row's 0.3 C. The 0.1 C planned for the supply row is met at ff_hot and
+       in two of the eight samples at ss_cold; the term that grew there is not yet found
+       (doc/notes/supply_shift.md).
