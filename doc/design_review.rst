@@ -83,10 +83,11 @@ test or run covers the case now, and which part of that coverage is not built ye
      - Per-check times in the README. Five [[fault]] entries, each aimed at one short row or
        command: the alpha slip at conversion_typical (one run at tt) and, through ``make
        accuracy``, at the production trim script, the Miller cap at ptat_loop_pm, the pair's
-       drains at the core's LVS and the early done at logic_bench. CI's run of commit 56b6ab8
-       caught all five; the faults check took 870 s, mostly the typical conversion. On that
-       machine the tree before 56b6ab8 ran past CI's limit of 7,200 s, and the accuracy run and
-       the conversion were made cheaper; CI then took 77 minutes (doc/notes/ci_time_limit.md).
+       drains at the core's LVS and the early done at logic_bench. CI's run of commit 17c6a02
+       caught all five; the faults check took 982 s, mostly the typical conversion, and the
+       whole run 58 minutes on 8 cores. Its spec and faults runs add up to 347 core-minutes,
+       which a 2-core machine could not finish within CI's limit; that aim is open
+       (doc/notes/ci_time_limit.md).
    * - R7
      - done stayed high for two or three edges after start, and a short start pulse could miss
        every clock edge.
@@ -166,9 +167,11 @@ test or run covers the case now, and which part of that coverage is not built ye
        mismatch the comparator's offset is under 0.1 mV, and the rest of the margin covers what
        the inputs move before the latch regenerates (``benches/conversion_figures.py``). The
        first differential conversions counted one and then two wrong decisions at ff_hot, where
-       the StrongARM's outputs swapped late in the strobe in the simulation only. The deck now
-       runs at reltol 5e-5 with xtrtol 7 (doc/notes/strobe_latch_flip.md), and the conversions
-       with the OTA of commit 020822d counted none at tt and ff_hot (ss_cold not recorded).
+       the StrongARM's outputs swapped late in the strobe in the simulation only, and a later
+       run at tt saw the closed select latch flip in a quiet phase 2. The deck now runs Gear
+       integration at reltol 1e-4 with xtrtol 7 (doc/notes/strobe_latch_flip.md,
+       doc/notes/select_latch_gear.md), and CI's run of commit 17c6a02 counted no wrong decision
+       and no select change at any corner.
    * - M1
      - The model held the integrator ideal. Its block run at tt leaves a residue of -0.76 mV on
        vint in every cycle (switch charge and the strobe's kick), -3.0 mV in the units of the
@@ -211,8 +214,9 @@ test or run covers the case now, and which part of that coverage is not built ye
      - Closed. Rows ``accuracy_trimmed`` and ``model_agreement``, and the fault
        ``alpha_slip_model``, whose slip in tdt_frontend_half now reaches the model's figures.
        Eight samples at ss_cold and ff_hot on the tree of commit d21054e (2026-12-26, 8 cores
-       shared with other runs) gave 0.79 to 1.33 C trimmed (doc/notes/model_block_runs.md). The
-       72 runs of the differential channel come with CI's next run.
+       shared with other runs) gave 0.79 to 1.33 C trimmed (doc/notes/model_block_runs.md). In
+       CI's run of commit 17c6a02 the 72 runs gave 0.70 to 1.39 C trimmed, with residues of -457
+       to +159 uV a cycle at -40 C and -116 to +125 uV at 105 C.
    * - D1
      - The differential alpha is the sum of both halves' alpha*Cv over the sum of their Cv. A
        slip of one unit in one half took alpha from 10 to 9.5, not 9, and moved the typical
@@ -224,8 +228,9 @@ test or run covers the case now, and which part of that coverage is not built ye
        (``tests/faults/alpha_slip.patch``), so both halves lose the unit and alpha falls to 9.
      - The packets bench, which checks the plates of both halves in every cycle, and the fault
        ``alpha_slip``, which must fail ``conversion_typical`` and, through ``make accuracy``,
-       moves the model's alpha so that the trim script refuses the typical part. The faults
-       have not yet run in CI on the differential channel.
+       moves the model's alpha so that the trim script refuses the typical part. In CI's run of
+       commit 17c6a02 the slip gave a density error of 0.0261, and the trim script refused the
+       typical part, which read 11.0 C at 30 C and needed trim 55.9.
    * - D2
      - ota_loop broke the loop at ota_outp and ota_outn, but the CMFB senses the outputs on the
        OTA's side of that break. A common-mode probe there left the CMFB closed, so the bench
@@ -240,9 +245,10 @@ test or run covers the case now, and which part of that coverage is not built ye
      - ``ota_loop`` opens the differential loop at ota_outp and ota_outn and the common-mode
        loop at cmfb_out and cmfb_in, in phi1e and in phi2e, and prints the worst of the four
        margins as phase_margin_deg (row ``ota_pm``). It also prints the common mode 16 us after
-       en rises from power-down (row ``ota_cm_settle``, within 10 mV of vcm). The figures of
-       the present OTA come with CI's next run. With the sense-pair CMFB of commit 984296f the
-       common mode was within 3.8 mV (doc/notes/ota_common_mode_error.md).
+       en rises from power-down (row ``ota_cm_settle``, within 10 mV of vcm). In CI's run of
+       commit 17c6a02 the worst margin was 65.6 deg (common-mode loop in phi2e, ss_cold) and the
+       common-mode error -1.48 to -1.56 mV. The crossings took the margin to 62.1 deg at ss with
+       1.98 V (doc/crossings.rst).
    * - D3
      - With CDS the output common mode is vdd/3, 0.54 V at ss_cold. The folding nodes sit near
        0.15 V and the NMOS cascodes need about 0.1 V more, so an output below about 0.25 V
@@ -255,8 +261,10 @@ test or run covers the case now, and which part of that coverage is not built ye
        output from following a Cv plate's kick too far.
      - Row ``conversion_lowest_output`` (either output from run to done, at every corner) and
        row ``integrator_common_mode_swing`` (common mode within 10 mV of vcm at the widest
-       state). The conversions with the OTA of commit 020822d gave 0.334 V at ss_cold and
-       0.430 V at tt. The integrator row has no recorded run of the present OTA yet.
+       state). CI's run of commit 17c6a02 gave a lowest output of 0.339 V at ss_cold, 0.432 V at
+       tt and 0.491 V at ff_hot, and a common-mode error of -0.76 to -1.48 mV. The integrator
+       bench over five mismatch samples at each corner gave 0.293 V at ss_cold
+       (doc/notes/ota_common_mode_swing.md).
    * - D4
      - A 1 % change of the readout bias over the supply range moves Vbe by Vt ln 1.01 and
        leaves dVbe alone. At 105 C that is 0.32 mV, or 0.097 C, which with the residue's
@@ -265,9 +273,8 @@ test or run covers the case now, and which part of that coverage is not built ye
      - The readout current must change by under 0.5 % over 1.62 to 1.98 V (0.049 C at 105 C).
        The core was left as it was, since it meets this.
      - The supply bench prints QR1's current at both supplies and its change, and row
-       ``supply_shift`` holds the reading at -40, 30 and 105 C. The 17 us bench of commit
-       7418ed4 (2026-12-26, 8 cores shared with other runs) gave a current change of 0.028 to
-       0.080 % and a shift of at most 0.137 C over the nine cases (doc/notes/supply_bench_length.md).
+       ``supply_shift`` holds the reading at -40, 30 and 105 C. CI's run of commit 17c6a02 gave a
+       current change of 0.028 to 0.080 % and a shift of 0.002 to 0.137 C over the nine cases.
        With mismatch (``make supply-mismatch``, eight fixed-seed samples at ss_cold and at
        ff_hot, -40 C), the run of commit 4255a2c (2026-12-26, 8 cores shared with other runs,
        30.5 minutes) gave 0.022 to 0.218 C at ss_cold and 0.000 to 0.052 C at ff_hot, with

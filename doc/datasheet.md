@@ -3,9 +3,8 @@
 tokdietherm converts the junction temperature of the die it sits on to a 10-bit code, for the
 digital diagnostics of a chip. One conversion takes 1,024 cycles of a 1 MHz clock (about 1 ms).
 After a one-point trim at 30 C the reading is within 3 C from -40 to 105 C (the specification's
-limit). The single-ended readout that preceded this one reached 1.77 C in the model runs of CI's run
-of commit 56b6ab8, and the differential readout's 72 runs come with CI's next run. With en low the
-whole macro is powered down.
+limit). The model runs of CI's run of commit 17c6a02 put it within 1.39 C over 72 mismatch samples at
+three corners. With en low the whole macro is powered down.
 
 ## How it works
 
@@ -101,7 +100,7 @@ vcm is a pin of tdt_integrator for the benches only.
 
 ## Reading
 
-    T = A * code / 1023 + B,   A = 703.81 C,   B = -277.9543 C
+    T = A * code / 1023 + B,   A = 703.74 C,   B = -277.9205 C
 
 A and B give the least worst error of the typical model (tt, no mismatch, trim code 16) over -40
 to 105 C, and B holds half a code, since the count lies 0 to 1 code above 1023 * mu. They are
@@ -116,7 +115,7 @@ about 0.5 C a code, over -8.0 to +7.5 C. One conversion at a known temperature s
 1. Hold the part at 30 C. Set trim[4:0] to 16, raise en and wait at least 18 clock cycles.
 2. Pulse start and read code[9:0] when done rises.
 3. Run `python3 trim/tdt_trim.py CODE 16`. It prints the trim code that brings this part's
-   reading at 30 C to 29.703 C, the typical part's reading there. It refuses, with an
+   reading at 30 C to 29.702 C, the typical part's reading there. It refuses, with an
    error and a non-zero exit, a code that is not a whole number from 0 to 1,023 and a part
    that would need a trim code outside 0 to 31.
 4. Program trim[4:0] with that code. The part is then read with A and B above.
@@ -139,13 +138,10 @@ The host reads code after done rises and before it asks for the next conversion.
 
 ## Results
 
-The figures below will all come from CI's run of the finished tree. Until then each row names the
-run that gave its figure. CI's run of commit 56b6ab8 covered every row with the single-ended readout
-that preceded this one, and the rows that name another run give figures of the differential readout
-from runs of their own. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot
-(1.98 V, 105 C), with 24 fixed-seed mismatch samples at each where a row asks for them.
-
-Each figure says where it comes from:
+Every figure comes from CI's run of `.ci/run` on a clean clone of commit 17c6a02 (2026-12-27, 8 cores),
+which ended on `SIGNOFF PASS tokdietherm` with nothing pending. The corners are tt (1.8 V, 27 C),
+ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 105 C), with 24 fixed-seed mismatch samples at each where a
+row asks for them. The source column says what was simulated:
 
 - **extracted core**: tdt_core simulated from its drawn layout (capacitance-only extraction), with
   the other blocks as schematics.
@@ -153,72 +149,66 @@ Each figure says where it comes from:
 - **model**: the real-number model with the control's RTL, fed from transistor runs of each sample.
 - **RTL** and **routed logic**: the control in Icarus and after the kit's OpenROAD flow.
 
-| Row | Specification's limit | Worst figure | At | Source | Run | Status |
-|---|---|---|---|---|---|---|
-| accuracy_trimmed | within 3.0 C | 1.77 C (tt 1.57, ss_cold 1.77, ff_hot 1.53) | ss_cold sample 3 | model, 72 runs | CI 56b6ab8 | met |
-| accuracy_trimmed_stretch | within 2.0 C | 1.77 C | ss_cold sample 3 | model, 72 runs | CI 56b6ab8 | met (stretch) |
-| accuracy_untrimmed | reported | 0.70 to 3.90 C (worst tt 3.16, ss_cold 3.90, ff_hot 2.85) | ss_cold | model, 72 runs | CI 56b6ab8 | reported |
-| wakeup | at most 10 us | 2.70 us (tt 1.86, ff_hot 1.44) | ss_cold | extracted core | CI 56b6ab8 | met (stretch 3 us met) |
-| startup_idle | at most 0.1 uA | 1.1e-5 uA | ff_hot | extracted core | CI 56b6ab8 | met |
-| startup_ramp | at most 10 us | 1.18 us | tt | extracted core | CI 56b6ab8 | met |
-| ptat_loop_pm | at least 60 deg | 103.9 deg (up to 111.3 at ss_cold) | ff_hot | extracted core | CI 56b6ab8 | met |
-| ota_pm | at least 60 deg | 102.4 deg (single-ended OTA) | tt | extracted core | CI 56b6ab8 | met |
-| active_current | at most 100 uA | 77.6 uA | tt | extracted core in the whole channel | conversion 020822d | met |
-| powerdown_current | at most 0.5 uA | 0.015 uA | ff_hot | extracted core in the whole channel | CI 56b6ab8 | met |
-| supply_shift | at most 0.3 C | 0.137 C (0.002 to 0.137 C over nine cases) | ss_cold, -40 C | extracted core | supply 7418ed4 | met |
-| conversion_typical | density error at most 0.016 | 0.0051 | tt | extracted core in the whole channel | conversion 020822d | met |
-| conversion_corners | density error at most 0.016 | 0.0059 (tt 0.0051, ff_hot 0.0023) | ss_cold | extracted core in the whole channel | conversion 020822d | met |
-| model_agreement | density delta at most 0.016 | 0 (56 of 128 ones on both sides) | tt, 27 C | model against extracted core in the whole channel | agreement 2de128a | met |
-| logic_bench | 0 failures | 0 failures in 82,539 checks over 56 conversions | - | RTL around the model | CI 56b6ab8 | met |
-| logic_reset | 0 unknown outputs | 0 | - | RTL | CI 56b6ab8 | met |
-| flow_violations | 0 | 0 (routing DRC, antennas, unrouted nets, placement, slew and capacitance) | - | routed logic | CI 56b6ab8 | met |
-| flow_setup_slack | at least 0 ns | 17.03 ns (fast corner 19.06 ns) | slow, ss_n40C_1v60 | routed logic, 5 % derate | CI 56b6ab8 | met |
-| flow_hold_slack | at least 0 ns | 0.109 ns (slow corner 0.603 ns) | fast, ff_n40C_1v95 | routed logic, 5 % derate | CI 56b6ab8 | met |
+| Row | Specification's limit | Worst figure, where | Source | Status |
+|---|---|---|---|---|
+| accuracy_trimmed | within 3.0 C | 1.39 C, ff_hot sample 11 (tt 1.36, ss_cold 1.27) | model, 72 runs | met |
+| accuracy_trimmed_stretch | within 2.0 C | 1.39 C | model, 72 runs | met |
+| accuracy_untrimmed | reported | 0.71 to 4.12 C (worst tt 2.79, ss_cold 4.12, ff_hot 4.12) | model, 72 runs | reported |
+| wakeup | at most 10 us | 2.70 us, ss_cold (tt 1.86, ff_hot 1.44) | extracted core | met, stretch 3 us met |
+| startup_idle | at most 0.1 uA | 1.1e-5 uA, ff_hot | extracted core | met |
+| startup_ramp | at most 10 us | 1.18 us, tt | extracted core | met |
+| ptat_loop_pm | at least 60 deg | 103.9 deg, ff_hot | extracted core | met |
+| ota_pm | at least 60 deg | 65.6 deg, ss_cold, common-mode loop in phi2e | extracted core | met |
+| active_current | at most 100 uA | 79.0 uA, tt | extracted core, whole channel | met |
+| powerdown_current | at most 0.5 uA | 0.018 uA, ff_hot | extracted core, whole channel | met |
+| supply_shift | at most 0.3 C | 0.137 C, ss_cold at -40 C (0.002 to 0.137 C over nine cases) | extracted core | met |
+| conversion_typical | density error at most 0.016 | 0.0051, tt | extracted core, whole channel | met |
+| conversion_corners | density error at most 0.016 | 0.0060, ss_cold (ff_hot 0.0023) | extracted core, whole channel | met |
+| model_agreement | density delta at most 0.016 | 0, 56 of 128 ones on both sides, tt at 27 C | model against extracted core | met |
+| logic_bench | 0 failures | 0 in 82,539 checks over 56 conversions | RTL around the model | met |
+| logic_reset | 0 unknown outputs | 0 | RTL | met |
+| flow_violations | 0 | 0 | routed logic | met |
+| flow_setup_slack | at least 0 ns | 17.03 ns, slow corner (fast 19.06 ns) | routed logic, 5 % derate | met |
+| flow_hold_slack | at least 0 ns | 0.109 ns, fast corner (slow 0.603 ns) | routed logic, 5 % derate | met |
 
 Rows of the design's own:
 
-| Row | Limit | Worst figure | Source | Run | Status |
+| Row | Limit | Worst figure, where | Source | Status |
+|---|---|---|---|---|
+| conversion_select_hold | select changes in phi2, 0 | 0 at every corner | extracted core, whole channel | met |
+| conversion_lowest_output | either output at least 0.29 V from run to done | 0.339 V, ss_cold (tt 0.432, ff_hot 0.491 V) | extracted core, whole channel | met |
+| conversion_wrong_decisions | decisions against the sign of vintp - vintn beyond 5 mV, 0 | 0 at every corner | extracted core, whole channel | met |
+| ota_cm_settle | output common mode within 10 mV of vcm 16 us after en | -1.56 mV, ff_hot (tt -1.55, ss_cold -1.48) | extracted core | met |
+| integrator_common_mode_swing | common mode within 10 mV of vcm at the widest state | -1.48 mV, ff_hot (tt -1.47, ss_cold -0.76) | schematic | met |
+| wakeup_ptat_value | core current against dVbe/R, 0.95 to 1.05 | 1.011 to 1.015 | extracted core | met |
+| startup_ptat_value | the same after a supply ramp | 1.011 to 1.015 | extracted core | met |
+| ptat_loop_tail_headroom | lvt tail Vsd at least 100 mV | 258 mV, ss_cold | extracted core | met |
+| phases_strobe_hold | phi2e closed at least 30 ns after the strobe | 41.0 ns, ss_cold | schematic | met |
+| core_ptat_value (signoff/tdt_core.toml) | dVbe across R against kT/q ln 8, 0.95 to 1.05 | 1.015 | extracted core | met |
+
+The conversions of 128 decisions at trim code 16:
+
+| Corner | Code of 128 | Density error | Lowest output | Wrong decisions | Supply current |
 |---|---|---|---|---|---|
-| conversion_select_hold | select changes in phi2, 0 | 0 | extracted core in the whole channel | CI 56b6ab8 | met |
-| conversion_lowest_output | either output at least 0.29 V from run to done | 0.334 V at ss_cold (tt 0.430 V) | extracted core in the whole channel | conversion 020822d | met |
-| conversion_wrong_decisions | decisions against the sign of vintp - vintn, 0 | 0 at tt and ff_hot (ss_cold not recorded) | extracted core in the whole channel | conversion 020822d | met at tt and ff_hot |
-| ota_cm_settle | output common mode within 10 mV of vcm 16 us after en | -3.8 mV at ss_cold (tt 1.2, ff_hot 3.2 mV) | extracted core | ota_loop 984296f | met |
-| integrator_common_mode_swing | common mode within 10 mV of vcm at the widest state | no run of the present OTA recorded | schematic | - | not yet run |
-| wakeup_ptat_value | core current against dVbe/R, 0.95 to 1.05 | 1.011 to 1.015 | extracted core | CI 56b6ab8 | met |
-| startup_ptat_value | the same after a supply ramp | 1.011 to 1.015 | extracted core | CI 56b6ab8 | met |
-| ptat_loop_tail_headroom | lvt tail Vsd at least 100 mV | 258 mV at ss_cold | extracted core | CI 56b6ab8 | met |
-| phases_strobe_hold | phi2e closed at least 30 ns after the strobe | 41.0 ns at ss_cold | schematic | CI 56b6ab8 | met |
-| core_ptat_value (signoff/tdt_core.toml) | dVbe across R against kT/q ln 8, 0.95 to 1.05 | 1.011 to 1.015 | extracted core | CI 56b6ab8 | met |
+| tt, 1.8 V, 27 C | 56 | 0.0051 | 0.432 V | 0 of 125 judged | 79.0 uA |
+| ss_cold, 1.62 V, -40 C | 44 | 0.0060 | 0.339 V | 0 of 124 judged | 56.6 uA |
+| ff_hot, 1.98 V, 105 C | 70 | 0.0023 | 0.491 V | 0 of 125 judged | 113.7 uA |
 
-The runs:
-
-| Run | What ran | Date and machine |
-|---|---|---|
-| CI 56b6ab8 | `.ci/run` on a clean clone of commit 56b6ab8, with the single-ended readout (front end, OTA, integrator and comparator of that tree) | 2026-12-26, 12:54 to 14:11 UTC, 8 cores, nothing else running |
-| conversion 020822d | the conversion bench at tt, ss_cold and ff_hot with the OTA of commit 020822d, before the CMFB change of 0fb9795 | 2026-12-26, 8 cores shared with other runs |
-| supply 7418ed4 | the supply bench (17 us at each supply) on the tree of commit 7418ed4, OTA of 0fb9795, nine cases (doc/notes/supply_bench_length.md) | 2026-12-26, 8 cores shared with other runs |
-| agreement 2de128a | the agreement bench at tt on the tree of commit 2de128a (doc/notes/agreement_bench.md) | 2026-12-26, 8 cores shared with other runs |
-| ota_loop 984296f | ota_loop at the three corners with the sense-pair CMFB of commit 984296f, which 0fb9795 replaced (doc/notes/ota_common_mode_error.md) | 2026-12-26, 8 cores |
-
-Typical figures of the differential readout: 77.6 uA at tt and 113.7 uA at ff_hot while converting
-(run conversion 020822d), and a change of QR1's current of 0.028 to 0.080 % over 1.62 to 1.98 V
-(run supply 7418ed4). With en low the single-ended channel drew 0.015 uA or less, and the core's dVbe
-across R lay within 1.1 to 1.5 % of kT/q ln 8 (CI's run of 56b6ab8). The typical part (tt, no
-mismatch) of the differential readout reads within 0.66 C over -40 to 105 C before trim (`make
-accuracy` on the tree of commit 335fade, 2026-12-26, 8 cores shared with other runs).
+QR1's current changed by 0.028 to 0.080 % over 1.62 to 1.98 V in the nine supply cases. With en low
+the analog blocks drew 0.018 uA or less.
 
 ## Plots
 
 Trimmed error against temperature, every mismatch sample at every corner (model fed from
-transistor block runs, CI's run of commit 56b6ab8 with the single-ended readout):
+transistor block runs, CI's run of commit 17c6a02):
 
 ![trimmed error](accuracy_trimmed.png)
 
-Wake-up from en at tt, 27 C (extracted core, CI's run of commit 56b6ab8):
+Wake-up from en at tt, 27 C (extracted core, CI's run of commit 17c6a02):
 
 ![wake-up](wakeup.png)
 
-Gain and phase of the PTAT loop at tt, 27 C (extracted core, CI's run of commit 56b6ab8):
+Gain and phase of the PTAT loop at tt, 27 C (extracted core, CI's run of commit 17c6a02):
 
 ![PTAT loop](ptat_loop.png)
 
@@ -241,11 +231,8 @@ The plots are made by `make plots` (doc/plot_figures.py) from the run folders of
   from closed-loop packet runs of that sample's whole channel at -40 and 105 C. The model takes the
   integrator's figures linearly in temperature between those two runs, and the comparator's offset
   from a short block run (design review M3, closed). The model agrees with the transistor channel's
-  128 decisions at tt and 27 C (row model_agreement). The accuracy figures in the table above are
-  those of the single-ended channel, whose model still took its integrator figures from a stand-in
-  block run.
+  128 decisions at tt and 27 C (row model_agreement).
 - supply_shift is met. The reading moves by at most 0.137 C over 1.62 to 1.98 V (ss_cold, -40 C),
-  against the specification's 0.3 C (run supply 7418ed4). With eight fixed-seed mismatch samples at
-  ss_cold and at ff_hot, -40 C, the supply bench of commit 53a02e7 (2026-12-26, 8 cores shared with
-  other runs) gave at most 0.101 C, on the OTA before the CMFB change of 0fb9795
-  (doc/notes/supply_shift.md).
+  against the specification's 0.3 C. With eight fixed-seed mismatch samples at ss_cold and at ff_hot,
+  -40 C, the supply bench of commit 4255a2c (2026-12-26, 8 cores shared with other runs, same
+  circuits) gave 0.022 to 0.218 C (doc/notes/supply_shift.md).

@@ -110,3 +110,29 @@ machine of that speed. The plan's aim of 30 minutes is not met.
 The conversion is now checked decision by decision against the sign of vintp - vintn (row
 conversion_wrong_decisions) and runs at reltol 5e-5, because at 1e-4 the StrongARM of the differential
 channel swapped its outputs late in the strobe at ff_hot (doc/notes/strobe_latch_flip.md).
+
+## Differential readout
+
+`.ci/run` on a clean clone of commit 17c6a02 (2026-12-27, 00:09 to 01:07 UTC, 8 cores, with one
+agreement run of ours beside it for the first 24 minutes) ended with exit code 0 after 58 minutes, on
+`SIGNOFF PASS tdt_core` and `SIGNOFF PASS tokdietherm`. The spec check took 2,498 s and the faults check
+982 s. Each run's time below is the span of the files in its run folder, eight runs at a time.
+
+| Runs | Count | Core-minutes | Each |
+|---|---|---|---|
+| accuracy | 72 | 165.9 | 116 to 161 s |
+| conversions | 3 | 75.2 | 25 minutes |
+| supply | 9 | 40.1 | 4.5 minutes |
+| agreement | 1 | 27.5 | |
+| integrator, ota_loop, powerdown, phases, wakeup, startup, ptat_loop | 21 | 16.0 | |
+| logic, reset, flow | 3 | 3.1 | |
+| faults | 8 | 19.1 | alpha slip conversion 16 minutes |
+| total | 117 | 346.7 | |
+
+Against the record of 56b6ab8, whose accuracy, conversions, agreement, logic and flow used about 310
+core-minutes, the same part now takes 272: the accuracy runs fell from 224 to 166 and the conversions
+rose from 62 to 75, since the conversion now runs Gear integration and the differential channel has
+twice the switches and caps (doc/notes/select_latch_gear.md). The aim of about 230 core-minutes for the
+spec and faults checks is not met, and a 2-core machine would need about 175 minutes for these runs,
+past CI's limit of 120. The largest parts are the 72 accuracy runs (the closed-loop packet runs at -40
+and 105 C are nine tenths of each) and the four transistor conversions.
