@@ -131,8 +131,9 @@ agreement run of ours beside it for the first 24 minutes) ended with exit code 0
 
 Against the record of 56b6ab8, whose accuracy, conversions, agreement, logic and flow used about 310
 core-minutes, the same part now takes 272: the accuracy runs fell from 224 to 166 and the conversions
-rose from 62 to 75, since the conversion now runs Gear integration and the differential channel has
-twice the switches and caps (doc/notes/select_latch_gear.md). The aim of about 230 core-minutes for the
+rose from 62 to 75, because the differential channel has twice the switches and caps and a larger
+OTA (Gear integration at reltol 1e-4 costs a little less than the trapezoidal rule at 5e-5,
+doc/notes/select_latch_gear.md). The aim of about 230 core-minutes for the
 spec and faults checks is not met, and a 2-core machine would need about 175 minutes for these runs,
-past CI's limit of 120. The largest parts are the 72 accuracy runs (the closed-loop packet runs at -40
-and 105 C are nine tenths of each) and the four transistor conversions.
+past CI's limit of 120. The largest parts are the 72 accuracy runs, nine tenths of each being its transistor runs and most of
+those the closed-loop packet runs at -40 and 105 C, and the four transistor conversions.
