@@ -137,3 +137,8 @@ doc/notes/select_latch_gear.md). The aim of about 230 core-minutes for the
 spec and faults checks is not met, and a 2-core machine would need about 175 minutes for these runs,
 past CI's limit of 120. The largest parts are the 72 accuracy runs, nine tenths of each being its transistor runs and most of
 those the closed-loop packet runs at -40 and 105 C, and the four transistor conversions.
+
+Gear integration in the accuracy packet deck, tried after that run on the typical part (tt, no
+mismatch, three runs side by side on 8 cores), saves nothing worth its change. The transistor runs took
+103 s at the deck's trapezoidal trtol 2, 118 s with Gear at trtol 2 and 100 s with Gear at the default
+trtol, and the trimmed error moved from 0.661 to 0.662 C. The deck stays as it is.
