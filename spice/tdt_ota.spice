@@ -41,9 +41,9 @@ xcinn foldr vss dinr dinr sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.1
 * Each side sinks the whole tail, so an output slews alike in both directions. The sinks are fixed, and the
 * common-mode feedback tops up each folding node with a small current of its own.
 xbsp vbsink_p vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ about 1 uA
-xbspc vbsink vbp vbsink_p vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xbspc vbsink vbp vbsink_p vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ cascode on vbp, as the top sources
 xbscas vbsink vbn vbsink_s vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ density of the output cascodes
-xbsd vbsink_s vbsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16
+xbsd vbsink_s vbsink vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=2 ad=2.32 as=2.32 pd=9.16 ps=9.16 $ one sink unit, 1/20 of each sink
 xsinkl foldl vbsink vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=20 ad=46.4 as=46.4 pd=171.6 ps=171.6 $ 20 units, long for the folding nodes' resistance
 xsinkr foldr vbsink vss vss sky130_fd_pr__nfet_01v8 w=160 l=4 nf=20 ad=46.4 as=46.4 pd=171.6 ps=171.6
 
@@ -77,7 +77,7 @@ xfoln vss outn fn fn sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=9.28 as=9.28 p
 xfolr vss vcm fr fr sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=9.28 as=9.28 pd=36.64 ps=36.64
 xravp fp cmavg vss sky130_fd_pr__res_high_po w=0.35 l=1100 $ 1.1 MOhm, so a 0.35 V state moves each follower's current by 10 %
 xravn fn cmavg vss sky130_fd_pr__res_high_po w=0.35 l=1100
-xcbyp fp cmavg sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcbyp fp cmavg sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF, a zero near 0.36 MHz with the resistor
 xcbyn fn cmavg sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * COMMON-MODE ERROR AMPLIFIER
@@ -85,17 +85,17 @@ xcbyn fn cmavg sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 * OTA no longer shows as a common-mode error. What remains is the followers' and the pair's offset and the match of
 * xefs against half of xetail. Those two come from a chain of their own with L = 8, matched device by device.
 xetr vbtr_s vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32 $ as xefs
-xetrc vbtd vbp vbtr_s vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
-xetd vbtd vbtd vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=17.16 ps=17.16
+xetrc vbtd vbp vbtr_s vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ as xefc, so xetr and xefs see one Vds
+xetd vbtd vbtd vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=17.16 ps=17.16 $ L = 8 for the tail match
 xetail cmt vbtd vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=9.28 as=9.28 pd=34.32 ps=34.32 $ two of xetd, 1.7 uA at tt
-xeavg cmda cmavg cmt vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
+xeavg cmda cmavg cmt vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32 $ L = 1 for the phi2e margin, 57 to 62 deg at L = 2 with 1 uA followers
 xeref cmdb fr cmt vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32
 * Both drains are cascoded from fr, so the pair sees equal Vds. With one drain on vdd and the other on cmfb_out,
 * drain-induced barrier lowering put the common mode 9 mV off at tt.
 xecasa vdd fr cmda vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 xecasb cmfb_out fr cmdb vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=5.16 ps=5.16
 xefs cmf_s vbtail vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=8 nf=4 ad=4.64 as=4.64 pd=18.32 ps=18.32 $ half of xetail
-xefc cmfb_out vbp cmf_s vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+xefc cmfb_out vbp cmf_s vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ cascode, for the gain at cmfb_out
 
 * Lead compensation. Above the zero (0.2 MHz) the node looks like the resistor, so the loop crosses over on the
 * outputs' load alone, near 1 MHz in phi1e and 3 MHz in phi2e.

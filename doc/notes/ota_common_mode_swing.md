@@ -46,7 +46,7 @@ it at ff_hot.
   the zero sits well below the phi1e crossover (about 1 MHz) and the pole of the resistor with the node's
   own capacitance well above the phi2e crossover (about 3 MHz).
 
-The area is about 0.5 pF of bypass caps, 3 pF of compensation cap and 2.5 mm of high-resistance poly, and
+The area is 0.8 pF of bypass caps, 3 pF of compensation cap and 2.5 mm of high-resistance poly, and
 the OTA draws 1.4 uA more at tt (53.9 uA in the integrator bench).
 
 ## On the way

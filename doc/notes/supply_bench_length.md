@@ -9,14 +9,14 @@ doc/notes/ci_time_limit.md).
 
 ## What the length does to the figures
 
-The run has a lead-in (run rises, then rst_int holds Cint for about two cycles) and then the integrating
+The run has a run-in (run rises, then rst_int holds Cint for about two cycles) and then the integrating
 cycles. A shorter run gives the same waveform up to its end, so the effect of fewer cycles was read off the
-long runs by cutting their files. The lead-in was shortened by 1 us in a run of its own (run at 0.2 us and
+long runs by cutting their files. The run-in was shortened by 1 us in a run of its own (run at 0.2 us and
 rst_int released at 2.2 us, in place of 1.2 and 3.2 us). Every run here is on the tdt_ota of commit 0fb9795
 and the extracted core, and every figure is taken as benches/supply_figures.py now takes it, from the second
 packet after the release of rst_int.
 
-| Case | 26 us, 22 steps | cut at 20 us, 16 steps | 1 us less lead-in, 19 us, 16 steps | 1 us less lead-in, 17 us, 14 steps |
+| Case | 26 us, 22 steps | cut at 20 us, 16 steps | 1 us less run-in, 19 us, 16 steps | 1 us less run-in, 17 us, 14 steps |
 |---|---|---|---|---|
 | tt, -40 C | 0.011 C, 0.0733 % | 0.011 C | 0.019 C | 0.002 C, 0.0733 % |
 | tt, 30 C | 0.024 C, 0.0418 % | 0.015 C | 0.013 C | 0.017 C, 0.0418 % |
@@ -51,7 +51,7 @@ whole run:
 | 16 | 63 | 0.018 C | 0.063 C |
 | 18 | 45 | 0.015 C | 0.053 C |
 
-Below 14 steps the scatter grows fast, so the bench now runs 17 us with the shorter lead-in. A fit of the
+Below 14 steps the scatter grows fast, so the bench now runs 17 us with the shorter run-in. A fit of the
 steps with the memory of the previous packet, as the accuracy deck makes, was not taken: near a density of
 one half the packets alternate, and there the fit can't tell the memory from the gain.
 
