@@ -107,7 +107,7 @@ CROSSINGS := wakeup ptat_loop ota_loop integrator comparator phases packets powe
 crossings:
 	signoff sim crossings/tokdietherm_crossings.toml $(CROSSINGS) -j 3 --out build/crossings
 
-test: rtl
+test: rtl gds
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl

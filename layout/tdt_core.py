@@ -116,7 +116,6 @@ def gate_bar(device, side, gates, offset=0.2):
     for g in gates:
         box("poly", g[0], edge, g[1], (low + high) / 2)
     box("poly", gates[0][0], low, gates[-1][1], high)
-    box("npc", gates[0][0], low - 0.05, gates[-1][1], high + 0.05)
     centre = (low + high) / 2
     first = last = None
     for g in gates:
@@ -126,6 +125,8 @@ def gate_bar(device, side, gates, offset=0.2):
             box("licon", left + i * 0.34, centre - 0.085, left + i * 0.34 + 0.17, centre + 0.085)
         first = left if first is None else first
         last = left + count * 0.34 - 0.17
+    # npc encloses every poly licon by 0.1 (licon.15), past the bar's ends where the licons come closer
+    box("npc", min(gates[0][0], first - 0.1), low - 0.05, max(gates[-1][1], last + 0.1), high + 0.05)
     box("li", first - 0.08, centre - 0.085, last + 0.08, centre + 0.085)
     return centre
 

@@ -74,6 +74,8 @@ The project's own rows, in the same run:
 
 The drawn core passed DRC (KLayout and Magic), LVS (83 devices and 10 ports) and extraction (773 fF of
 wiring) in signoff/tdt_core.toml. Its area is 13,409 um², and the layout is in doc/tdt_core_layout.png.
+signoff's KLayout deck does not hold the kit's rule licon.15 (npc encloses each poly licon by 0.1 um);
+`make test` checks it on the drawn core with layout/npc_enclosure.py, which fails on any violation.
 
 The three conversions take 128 decisions at trim code 16 (one code of 128 is 5.5 C):
 
@@ -169,7 +171,7 @@ The datasheet (doc/datasheet.md) gives the pins, the timing of en, start and don
 | Command | What it runs |
 |---|---|
 | `make conversion` | one typical conversion of the whole channel on transistors (tt, 1.8 V, 27 C, trim 16), with the logic in d_cosim |
-| `make test` | the project's own tests (measurement scripts, model, trim script and logic sequences); `.ci/run` calls it after `signoff run` |
+| `make test` | the project's own tests (measurement scripts, model, trim script, logic sequences and the drawn core's npc rule); `.ci/run` calls it after `signoff run` |
 | `make all` | the control's and the model's simulations in Icarus, and the drawn core's GDS |
 | `make gds`, `make layout-png` | the core's layout from layout/tdt_core.py, and its picture in doc/ |
 | `make model` | the real-number model with the control |

@@ -220,7 +220,8 @@ The plots are made by `make plots` (doc/plot_figures.py) from the run folders of
 
 ## What is drawn and what is simulated
 
-- tdt_core is drawn (13,409 um²), passes DRC in KLayout and Magic and LVS, and is simulated from
+- tdt_core is drawn (13,409 um²), passes DRC in KLayout and Magic and LVS, meets the kit's rule licon.15
+  (npc enclosure of a poly licon, which signoff's deck does not hold) in `make test`, and is simulated from
   its capacitance-only extraction in every bench that instantiates it. The front end, integrator,
   comparator and phases are simulated as schematics with wire-load estimates, and are not drawn.
   The control is synthesised, placed and routed on its own through the kit's OpenROAD flow for

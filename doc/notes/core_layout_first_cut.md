@@ -23,6 +23,6 @@ Once the nets matched, `signoff run signoff/tdt_core.toml --only drc,lvs` report
 - The dummy islands' riser starts at the jumper.
 - Rz starts 3 um right of the nmos row, so the vss riser at the row's left end clears its head.
 - The R chain is reversed. ve2 is now the upper head next to the pnp array, and vb the far one.
-- The side strips of a guard ring carry licons only between the corners, gate pads get npc exactly over the gate, and the wells, rpm, psdm, the ve2 strap and the met4 pad were sized to the rules.
+- The side strips of a guard ring carry licons only between the corners, gate pads get npc over the gate or 0.1 um past the outermost licon, whichever reaches further (the kit's licon.15), and the wells, rpm, psdm, the ve2 strap and the met4 pad were sized to the rules.
 
 The script also stops when two met1 verticals of different nets meet. It stopped once, on the tail riser of the lvt well crossing an nbias drop, and the tail and nbias tracks were swapped. The core now passes DRC in KLayout and Magic and matches its schematic.
